@@ -22,12 +22,13 @@ benches/ramp_full.sp benches/ramp.sp benches/linearity.sp benches/unit_pair.sp &
 sim: all
 	$(SIGNOFF) sim signoff/idac.toml linearity --corner tt --samples 0
 
-# MISMATCH AT THE EXTREME CORNERS
-# The sink stack is tightest when hot and the amplifier inputs when cold, so the linearity
-# mismatch runs are repeated there. CI runs the mismatch rows at tt only.
+# MISMATCH
+# CI runs 16 samples at tt. These runs add 32 other samples at tt (seed 7), and 16 at each
+# extreme corner, because the sink stack is tightest when hot and the amplifier inputs when cold.
 mismatch: all
-	$(SIGNOFF) sim signoff/idac.toml linearity --corner ss_cold --samples 16
-	$(SIGNOFF) sim signoff/idac.toml linearity --corner ff_hot --samples 16
+	$(SIGNOFF) sim signoff/idac.toml linearity --corner tt --samples 32 --seed 7 --out build/mismatch/tt
+	$(SIGNOFF) sim signoff/idac.toml linearity --corner ss_cold --samples 16 --out build/mismatch/ss_cold
+	$(SIGNOFF) sim signoff/idac.toml linearity --corner ff_hot --samples 16 --out build/mismatch/ff_hot
 
 # EVERYTHING CI RUNS
 test: all pytest signoff pending

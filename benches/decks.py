@@ -140,11 +140,13 @@ def linearity():
 {GENERATED}{SOURCES.format(options='reltol=1e-5 vntol=1e-7 abstol=1e-13')}{gated_clock(edges)}{code_sources(stepped_codes(codes, 0.5, 3))}{DUT}
 * Code j is applied at 3j+0.5 us, clocked in at 3j+1.01 us and sampled at 3j+4 us.
 .control
-save v(out) v(vref)
+save v(out) v(vref) v(vreference_source)
 tran 1u {3 * len(codes) + 1.05}u 0 5n
+* zero scale and gain are taken against the source, because a load on the pin would hide in both
 meas tran vref_pin avg v(vref) from=2u to=3u
+meas tran vref_source avg v(vreference_source) from=2u to=3u
 echo "vref_v = $&vref_pin"
-echo "$&vref_pin" > vref.txt
+echo "$&vref_source" > vref.txt
 linearize v(out)
 wrdata linearity.txt v(out)
 .endc

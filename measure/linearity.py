@@ -94,7 +94,7 @@ def read_samples(path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--waveform", default="linearity.txt", help="'time volts' lines")
-    parser.add_argument("--vref", default="vref.txt", help="file holding the reference in volts")
+    parser.add_argument("--vref", default="vref.txt", help="file holding the reference source value in volts")
     parser.add_argument("--first-us", type=float, default=4.0, help="sample time of code 0")
     parser.add_argument("--period-us", type=float, default=3.0)
     arguments = parser.parse_args()
