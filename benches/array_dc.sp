@@ -44,28 +44,36 @@ vbin1 bin1 0 {vref-0.02}
 vbin2 bin2 0 {vref-0.02}
 vbin3 bin3 0 {vref-0.02}
 
+* REPLICA UNIT
+* Extraction renumbers the array's devices, so V_DSsat comes from a replica of the unit on
+* the same vbn and vcn, and each unit's V_DS from its nets, which keep their names.
+xreplica_sink replica_mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xreplica_cascode replica_drain vcn replica_mid 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vreplica replica_drain 0 {vref-0.02}
+
 .control
 op
 let unit = i(vsense)/96
+let sink_vdsat = @m.xreplica_sink.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_vdsat = @m.xreplica_cascode.msky130_fd_pr__nfet_01v8[vdsat]
 let worst_sink = 10
 let worst_cascode = 10
-let worst_sink = min(worst_sink, @m.xarray.xu_0_0.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_0_0.xsink.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_cascode = min(worst_cascode, @m.xarray.xu_0_0.xcascode.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_0_0.xcascode.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_sink = min(worst_sink, @m.xarray.xu_0_8.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_0_8.xsink.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_cascode = min(worst_cascode, @m.xarray.xu_0_8.xcascode.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_0_8.xcascode.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_sink = min(worst_sink, @m.xarray.xu_0_16.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_0_16.xsink.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_cascode = min(worst_cascode, @m.xarray.xu_0_16.xcascode.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_0_16.xcascode.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_sink = min(worst_sink, @m.xarray.xu_7_8.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_7_8.xsink.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_cascode = min(worst_cascode, @m.xarray.xu_7_8.xcascode.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_7_8.xcascode.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_sink = min(worst_sink, @m.xarray.xu_8_7.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_8_7.xsink.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_cascode = min(worst_cascode, @m.xarray.xu_8_7.xcascode.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_8_7.xcascode.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_sink = min(worst_sink, @m.xarray.xu_15_0.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_15_0.xsink.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_cascode = min(worst_cascode, @m.xarray.xu_15_0.xcascode.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_15_0.xcascode.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_sink = min(worst_sink, @m.xarray.xu_15_8.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_15_8.xsink.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_cascode = min(worst_cascode, @m.xarray.xu_15_8.xcascode.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_15_8.xcascode.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_sink = min(worst_sink, @m.xarray.xu_15_16.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_15_16.xsink.msky130_fd_pr__nfet_01v8[vdsat])
-let worst_cascode = min(worst_cascode, @m.xarray.xu_15_16.xcascode.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xu_15_16.xcascode.msky130_fd_pr__nfet_01v8[vdsat])
-let ref_cascode = @m.xarray.xu_0_8.xcascode.msky130_fd_pr__nfet_01v8[vds]
+let worst_sink = min(worst_sink, v(xarray.xu_0_0.mid) - v(xarray.s_0_0) - sink_vdsat)
+let worst_cascode = min(worst_cascode, v(seg14) - v(xarray.xu_0_0.mid) - cascode_vdsat)
+let worst_sink = min(worst_sink, v(xarray.xu_0_8.mid) - v(xarray.s_0_8) - sink_vdsat)
+let worst_cascode = min(worst_cascode, v(ref) - v(xarray.xu_0_8.mid) - cascode_vdsat)
+let worst_sink = min(worst_sink, v(xarray.xu_0_16.mid) - v(xarray.s_0_16) - sink_vdsat)
+let worst_cascode = min(worst_cascode, v(ref) - v(xarray.xu_0_16.mid) - cascode_vdsat)
+let worst_sink = min(worst_sink, v(xarray.xu_7_8.mid) - v(xarray.s_7_8) - sink_vdsat)
+let worst_cascode = min(worst_cascode, v(bin3) - v(xarray.xu_7_8.mid) - cascode_vdsat)
+let worst_sink = min(worst_sink, v(xarray.xu_8_7.mid) - v(xarray.s_8_7) - sink_vdsat)
+let worst_cascode = min(worst_cascode, v(bin3) - v(xarray.xu_8_7.mid) - cascode_vdsat)
+let worst_sink = min(worst_sink, v(xarray.xu_15_0.mid) - v(xarray.s_15_0) - sink_vdsat)
+let worst_cascode = min(worst_cascode, v(ref) - v(xarray.xu_15_0.mid) - cascode_vdsat)
+let worst_sink = min(worst_sink, v(xarray.xu_15_8.mid) - v(xarray.s_15_8) - sink_vdsat)
+let worst_cascode = min(worst_cascode, v(ref) - v(xarray.xu_15_8.mid) - cascode_vdsat)
+let worst_sink = min(worst_sink, v(xarray.xu_15_16.mid) - v(xarray.s_15_16) - sink_vdsat)
+let worst_cascode = min(worst_cascode, v(seg14) - v(xarray.xu_15_16.mid) - cascode_vdsat)
 let tail_ua = i(vtail)*1e6
 let seg_lsb = -i(vseg7)/unit
 let bin0_lsb = -i(vbin0)/unit
@@ -73,6 +81,8 @@ let bin3_lsb = -i(vbin3)/unit
 let rail_mv = v(rail0)*1e3
 let unit_na = unit*1e9
 echo "unit_na = $&unit_na" 
+echo "sink_vdsat_v = $&sink_vdsat"
+echo "cascode_vdsat_v = $&cascode_vdsat"
 echo "sink_margin_v = $&worst_sink"
 echo "cascode_margin_v = $&worst_cascode"
 echo "vbn_v = $&v(vbn)"

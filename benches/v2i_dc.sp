@@ -37,11 +37,11 @@ let startup_leak_pa = @m.xdut.xsukick.msky130_fd_pr__nfet_01v8[id]*1e12
 * V_DSsat sets the OTA ceiling, so its margin is the ceiling less the follower gate.
 let m_fol = @m.xdut.xfol1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfol1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let m_dio = @m.xdut.xdio1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xdio1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_dioc = @m.xdut.xdioc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xdioc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_dioc = @m.xdut.xdioc1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xdioc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m_iref = @m.xdut.xiref.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xiref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_irefc = @m.xdut.xirefc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xirefc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_irefc = @m.xdut.xirefc1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xirefc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m_ibias = @m.xdut.xibias.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xibias.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_ibiasc = @m.xdut.xibiasc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xibiasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_ibiasc = @m.xdut.xibiasc1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xibiasc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m_tail = @m.xdut.xtail.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m_inp = @m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m_inn = @m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -70,6 +70,8 @@ echo "mirror_err_pct = $&mirror_err_pct"
 echo "ibias_err_pct = $&ibias_err_pct"
 echo "follower_margin_v = $&follower_margin_v"
 echo "diode_margin_v = $&diode_margin_v"
+echo "diode_unit_margin_v = $&m_dio"
+echo "diode_cascode_margin_v = $&m_dioc"
 echo "mirror_margin_v = $&mirror_margin_v"
 echo "ota_tail_margin_v = $&ota_tail_margin_v"
 echo "ota_ceiling_margin_v = $&ota_ceiling_margin_v"

@@ -13,10 +13,16 @@ SINK_L = 10.0
 CASCODE_W = 2.0
 CASCODE_L = 1.0
 
-# Source rail segment between neighbouring sites: met1, 2 um wide, one 4 um site pitch.
+# DRAWN PITCHES
+# Each site owns a 1 um patch of its row's met1 source rail, and the marked met1 between two
+# patches is one rr_ resistor. The row's pin sits beyond the last column and its dummy.
+RAIL_PITCH = 4.0  # site pitch along a row
+ROW_PITCH = 15.0
 RAIL_W = 2.0
-RAIL_PITCH = 4.0
-RAIL_PIN_COLUMN = COLUMNS // 2
+RAIL_PATCH = 1.0
+RAIL_L = RAIL_PITCH - RAIL_PATCH
+RAIL_PIN_COLUMN = COLUMNS - 1
+PIN_RUN_L = 1.5 * RAIL_PITCH - RAIL_PATCH / 2  # last patch to the array edge, over the dummy
 
 SEGMENTS = 15
 BINARY = (8, 4, 2, 1)
@@ -63,6 +69,11 @@ def site_map():
     return sites
 
 
+def unit_size(row, column):
+    """Sink W and L in um of the unit at one site."""
+    return SINK_W, SINK_L
+
+
 def netlist():
     sites = site_map()
     lines = [
@@ -74,7 +85,6 @@ def netlist():
         f"xcascode drain vcn mid vsub sky130_fd_pr__nfet_01v8 w={CASCODE_W} l={CASCODE_L}"
         f" ad={CASCODE_W * 0.29:.3f} as={CASCODE_W * 0.29:.3f}"
         f" pd={2 * CASCODE_W + 0.58:.2f} ps={2 * CASCODE_W + 0.58:.2f}",
-        "cwmid mid vsub 0.5f",
         ".ends idac_unit",
         "",
     ]
@@ -87,27 +97,22 @@ def netlist():
             name = sites[(row, column)]
             if name is None:
                 continue
+            width, length = unit_size(row, column)
             lines.append(f"xu_{row}_{column} {name} vbn vcn s_{row}_{column} vsub idac_unit"
-                         f" w={SINK_W} l={SINK_L}")
+                         f" w={width:g} l={length:g}")
         for column in range(COLUMNS - 1):
             a = f"s_{row}_{column}"
             b = f"s_{row}_{column + 1}"
             lines.append(f"rr_{row}_{column} {a} {b} sky130_fd_pr__res_generic_m1"
-                         f" w={RAIL_W} l={RAIL_PITCH}")
+                         f" w={RAIL_W:g} l={RAIL_L:g}")
         lines.append(f"rp_{row} s_{row}_{RAIL_PIN_COLUMN} rail{row} sky130_fd_pr__res_generic_m1"
-                     f" w={RAIL_W} l={RAIL_W}")
+                     f" w={RAIL_W:g} l={PIN_RUN_L:g}")
+    lines.append(".ends idac_array")
 
-    lines.append("* ELEMENT WIRING")
     counts = {}
     for name in sites.values():
         if name is not None:
             counts[name] = counts.get(name, 0) + 1
-    for name in sorted(counts):
-        # 2 fF of met2 a unit joined, plus the run to the switch
-        lines.append(f"cw_{name} {name} vsub {2 * counts[name] + 10}f")
-    lines.append("cw_vbn vbn vsub 200f")
-    lines.append("cw_vcn vcn vsub 200f")
-    lines.append(".ends idac_array")
     return "\n".join(lines) + "\n", counts
 
 

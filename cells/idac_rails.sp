@@ -1,24 +1,25 @@
 .subckt idac_rails rail0 rail1 rail2 rail3 rail4 rail5 rail6 rail7 rail8 rail9 rail10 rail11 rail12 rail13 rail14 rail15 vsub vblocks vdrivers vss
 
 * ROW RUNS
-* Each row pin runs on met2, 3 um wide, 34 um across and 14 um a row to the star at the array's side.
-* These are estimates until the array is drawn.
-rrow0 rail0 vss sky130_fd_pr__res_generic_m2 w=3 l=139
-rrow1 rail1 vss sky130_fd_pr__res_generic_m2 w=3 l=125
-rrow2 rail2 vss sky130_fd_pr__res_generic_m2 w=3 l=111
-rrow3 rail3 vss sky130_fd_pr__res_generic_m2 w=3 l=97
-rrow4 rail4 vss sky130_fd_pr__res_generic_m2 w=3 l=83
-rrow5 rail5 vss sky130_fd_pr__res_generic_m2 w=3 l=69
-rrow6 rail6 vss sky130_fd_pr__res_generic_m2 w=3 l=55
-rrow7 rail7 vss sky130_fd_pr__res_generic_m2 w=3 l=41
-rrow8 rail8 vss sky130_fd_pr__res_generic_m2 w=3 l=41
-rrow9 rail9 vss sky130_fd_pr__res_generic_m2 w=3 l=55
-rrow10 rail10 vss sky130_fd_pr__res_generic_m2 w=3 l=69
-rrow11 rail11 vss sky130_fd_pr__res_generic_m2 w=3 l=83
-rrow12 rail12 vss sky130_fd_pr__res_generic_m2 w=3 l=97
-rrow13 rail13 vss sky130_fd_pr__res_generic_m2 w=3 l=111
-rrow14 rail14 vss sky130_fd_pr__res_generic_m2 w=3 l=125
-rrow15 rail15 vss sky130_fd_pr__res_generic_m2 w=3 l=139
+* Each row pin sits at the drawn array's right-hand edge. From there a met2 run, 3 um wide,
+* goes 20 um out and then 15 um a row to the star beside the array's middle. These runs are
+* estimates, because only the array is drawn.
+rrow0 rail0 vss sky130_fd_pr__res_generic_m2 w=3 l=132.5
+rrow1 rail1 vss sky130_fd_pr__res_generic_m2 w=3 l=117.5
+rrow2 rail2 vss sky130_fd_pr__res_generic_m2 w=3 l=102.5
+rrow3 rail3 vss sky130_fd_pr__res_generic_m2 w=3 l=87.5
+rrow4 rail4 vss sky130_fd_pr__res_generic_m2 w=3 l=72.5
+rrow5 rail5 vss sky130_fd_pr__res_generic_m2 w=3 l=57.5
+rrow6 rail6 vss sky130_fd_pr__res_generic_m2 w=3 l=42.5
+rrow7 rail7 vss sky130_fd_pr__res_generic_m2 w=3 l=27.5
+rrow8 rail8 vss sky130_fd_pr__res_generic_m2 w=3 l=27.5
+rrow9 rail9 vss sky130_fd_pr__res_generic_m2 w=3 l=42.5
+rrow10 rail10 vss sky130_fd_pr__res_generic_m2 w=3 l=57.5
+rrow11 rail11 vss sky130_fd_pr__res_generic_m2 w=3 l=72.5
+rrow12 rail12 vss sky130_fd_pr__res_generic_m2 w=3 l=87.5
+rrow13 rail13 vss sky130_fd_pr__res_generic_m2 w=3 l=102.5
+rrow14 rail14 vss sky130_fd_pr__res_generic_m2 w=3 l=117.5
+rrow15 rail15 vss sky130_fd_pr__res_generic_m2 w=3 l=132.5
 
 * OTHER BRANCHES
 rsub vsub vss sky130_fd_pr__res_generic_m2 w=3 l=100

@@ -28,15 +28,26 @@ xdio4 mirror_mid mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=2
 xdio5 mirror_mid mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
 xdio6 mirror_mid mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
 * The diode's cascode sits inside the diode loop, so the follower drain stays one V_SG
-* below vdd and the diode drain matches the output drains. When fast and hot the lvt
-* V_SG is only 0.54 V, which is why the cascodes are short and wide.
-xdioc mirror_gate vcp mirror_mid vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58   $ 6 cascode units, 0.10 V of V_DSsat when hot
+* below vdd and the diode drain matches the output drains. The unit's V_SD and the cascode's
+* then share the unit's V_SG, which is only 0.49 V with 0.30 V of V_DSsat when the PMOS is
+* fast and hot (fs, 125 C). The cascodes are short and four times as wide as the unit density
+* would give, so they sit in weak inversion with 0.07 V of V_DSsat there.
+xdioc1 mirror_gate vcp mirror_mid vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58
+xdioc2 mirror_gate vcp mirror_mid vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58
+xdioc3 mirror_gate vcp mirror_mid vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58
+xdioc4 mirror_gate vcp mirror_mid vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58
 
 * MIRROR OUTPUTS
 xiref iref_mid mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58   $ one unit, 8 uA
-xirefc iref vcp iref_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58          $ cascode unit
+xirefc1 iref vcp iref_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58   $ cascode, four units wide
+xirefc2 iref vcp iref_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xirefc3 iref vcp iref_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xirefc4 iref vcp iref_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 xibias ibias_mid mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ one unit, 8 uA
-xibiasc ibias vcp ibias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58       $ cascode unit
+xibiasc1 ibias vcp ibias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58   $ cascode, four units wide
+xibiasc2 ibias vcp ibias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xibiasc3 ibias vcp ibias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xibiasc4 ibias vcp ibias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * OTA BIAS
 * Every bias is a copy of the follower current at the unit's density.
@@ -46,9 +57,15 @@ xnbiasd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58
 xcbias vcn mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58     $ 2 uA
 xcbiasd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=16 ad=0.464 as=0.464 pd=3.78 ps=3.78             $ folds at 0.26 to 0.41 V
 xpbias vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ 2 uA
-* The strong-inversion diode puts the mirror units' V_SD 60 to 90 mV over their V_DSsat,
-* from 0.25 V when slow and cold to 0.39 V when fast and hot.
-xpbiasd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=6 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* The lvt diode in strong inversion tracks the mirror unit's V_DSsat, and puts the unit's
+* V_SD 55 to 75 mV over it at every corner and crossing. Its V_SG less the cascode's is the
+* unit's V_SD, so a wider diode or cascode moves the split between unit and cascode.
+xpbiasd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* The OTA's PMOS cascodes get their own bias, because its loads need only 0.15 to 0.25 V of
+* V_SD. On the mirror's vcp they took 0.3 to 0.4 V, and the output ceiling at fs was 75 to
+* 100 mV lower.
+xpbiaso vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ 2 uA
+xpbiasdo vcpo vcpo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=6 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * INPUT PAIR
 * Each device sits in its own n-well tied to the tail.
@@ -66,8 +83,8 @@ xncasn drive vcn fold_n vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20
 * its own cascode in triode.
 xloadp load_p load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ wide, keeps load_gate over the fold cascode when cold
 xloadn load_n load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpcasp load_gate vcp load_p vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ cascode unit density, shares vcp
-xpcasn drive vcp load_n vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpcasp load_gate vcpo load_p vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ cascode unit density
+xpcasn drive vcpo load_n vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * COMPENSATION
 xcomp drive vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, 1.1 to 2.2 MHz crossover
@@ -85,6 +102,7 @@ xsukick mirror_gate su_node vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0
 cw_mirror_gate mirror_gate vss 50f
 cw_mirror_mid mirror_mid vss 20f
 cw_vcp vcp vss 30f
+cw_vcpo vcpo vss 10f
 cw_vbn vbn vss 20f
 cw_vcn vcn vss 10f
 cw_drive drive vss 10f
