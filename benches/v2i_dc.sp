@@ -38,9 +38,9 @@ let startup_leak_pa = @m.xdut.xsukick.msky130_fd_pr__nfet_01v8[id]*1e12
 let m_fol = @m.xdut.xfol1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfol1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let m_dio = @m.xdut.xdio1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xdio1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m_dioc = @m.xdut.xdioc1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xdioc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_iref = @m.xdut.xiref.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xiref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_iref = @m.xdut.xiref1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xiref1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m_irefc = @m.xdut.xirefc1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xirefc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_ibias = @m.xdut.xibias.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xibias.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_ibias = @m.xdut.xibias1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xibias1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m_ibiasc = @m.xdut.xibiasc1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xibiasc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m_tail = @m.xdut.xtail.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m_inp = @m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
