@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim mismatch test pytest signoff pending clean
+.PHONY: all netlists layout sim mismatch crossings test pytest signoff pending clean
 
-all: netlists decoder
+all: netlists decoder layout
 
 include rtl/decoder.mk
 
@@ -18,6 +18,12 @@ cells/idac_array.sp: cells/array.py
 benches/ramp_full.sp benches/ramp.sp benches/linearity.sp benches/unit_pair.sp &: benches/decks.py cells/array.py
 	$(PYTHON) benches/decks.py
 
+# DRAWN ARRAY
+layout: build/gds/idac_array.gds
+
+build/gds/idac_array.gds: layout/array.py cells/array.py
+	$(PYTHON) layout/array.py --output $@
+
 # LINEARITY AT TT
 sim: all
 	$(SIGNOFF) sim signoff/idac.toml linearity --corner tt --samples 0
@@ -29,6 +35,18 @@ mismatch: all
 	$(SIGNOFF) sim signoff/idac.toml linearity --corner tt --samples 32 --seed 7 --out build/mismatch/tt
 	$(SIGNOFF) sim signoff/idac.toml linearity --corner ss_cold --samples 16 --out build/mismatch/ss_cold
 	$(SIGNOFF) sim signoff/idac.toml linearity --corner ff_hot --samples 16 --out build/mismatch/ff_hot
+
+# CROSSINGS
+# Each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI.
+# The table goes to build/crossings/table.rst for the section Crossings of doc/design.rst.
+CROSSING_BENCHES := v2i_dc v2i_loop tia_dc tia_loop tia_step array_dc driver_tran v2i_startup
+
+# The table is typed even when a run fails, so its failures are listed, and the target then fails.
+crossings: all
+	@status=0; \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --out build/crossings -j 3 || status=1; \
+	$(PYTHON) benches/crossings_table.py build/crossings/spec/values.csv > build/crossings/table.rst || status=1; \
+	exit $$status
 
 # EVERYTHING CI RUNS
 test: all pytest signoff pending

@@ -104,10 +104,12 @@ def ramp_full():
     return f"""ramp_full: whole DAC, codes 0 to 255 at 1 MHz
 {GENERATED}{SOURCES.format(options='reltol=1e-4')}{free_clock()}{code_sources(bits)}{DUT}
 * Code n is applied at n+1.5 us, clocked in at n+2.01 us and sampled at n+3 us,
-* 10 ns before the next edge.
+* 10 ns before the next edge. ramp_raw.txt keeps the simulator's own steps, because
+* the 1 us grid cannot see an excursion that lasts 20 ns.
 .control
 save v(out)
 tran 1u 258.05u 0 5n
+wrdata ramp_raw.txt v(out)
 linearize v(out)
 wrdata ramp.txt v(out)
 .endc
@@ -119,10 +121,13 @@ def ramp():
     codes = list(range(112, 145)) + list(range(143, 111, -1))
     return f"""ramp: whole DAC, codes 112 to 144 and back at 1 MHz
 {GENERATED}{SOURCES.format(options='reltol=1e-4')}{free_clock()}{code_sources(stepped_codes(codes, 1.5, 1))}{DUT}
-* Code j of the ramp is clocked in at j+2.01 us and sampled at j+3 us.
+* Code j of the ramp is clocked in at j+2.01 us and sampled at j+3 us. ramp_raw.txt
+* keeps the simulator's own steps, because the 1 us grid cannot see an excursion that
+* lasts 20 ns.
 .control
 save v(out)
 tran 1u 67.05u 0 5n
+wrdata ramp_raw.txt v(out)
 linearize v(out)
 wrdata ramp.txt v(out)
 .endc

@@ -21,6 +21,11 @@ vmeas_skew isum_skew_r isum_skew 0
 risum_unit vref isum_unit_r 10
 vmeas_unit isum_unit_r isum_unit 0
 
+* DUMP STAND-IN
+* Its own source, as the dump buffer draws nothing from vref.
+vdump dump_source 0 {vref}
+rdump dump_source dump 10
+
 * CLOCK AND RESET
 * Rising edges at 1 to 9 us. Reset covers the first edge with code 255 applied.
 vclk clk_source 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
@@ -121,25 +126,25 @@ xcascode elem vcn mid 0 sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4
 xelem_unit isum_unit vbn vcn stand_in_element units=1
 
 * DRIVERS AND ELEMENTS
-xdrive_seg0 therm0 clk rst_n elem_seg0 isum vdd 0 idac_driver units=16
-xdrive_seg1 therm1 clk rst_n elem_seg1 isum vdd 0 idac_driver units=16
-xdrive_seg2 therm2 clk rst_n elem_seg2 isum vdd 0 idac_driver units=16
-xdrive_seg3 therm3 clk rst_n elem_seg3 isum vdd 0 idac_driver units=16
-xdrive_seg4 therm4 clk rst_n elem_seg4 isum vdd 0 idac_driver units=16
-xdrive_seg5 therm5 clk rst_n elem_seg5 isum vdd 0 idac_driver units=16
-xdrive_seg6 therm6 clk rst_n elem_seg6 isum vdd 0 idac_driver units=16
-xdrive_seg7 therm7 clk rst_n elem_seg7 isum vdd 0 idac_driver units=16
-xdrive_seg8 therm8 clk rst_n elem_seg8 isum vdd 0 idac_driver units=16
-xdrive_seg9 therm9 clk rst_n elem_seg9 isum vdd 0 idac_driver units=16
-xdrive_seg10 therm10 clk rst_n elem_seg10 isum vdd 0 idac_driver units=16
-xdrive_seg11 therm11 clk rst_n elem_seg11 isum vdd 0 idac_driver units=16
-xdrive_seg12 therm12 clk rst_n elem_seg12 isum vdd 0 idac_driver units=16
-xdrive_seg13 therm13 clk rst_n elem_seg13 isum vdd 0 idac_driver units=16
-xdrive_seg14 therm14 clk rst_n elem_seg14 isum vdd 0 idac_driver units=16
-xdrive_bin3 bin3 clk rst_n elem_bin3 isum vdd 0 idac_driver units=8
-xdrive_bin2 bin2 clk rst_n elem_bin2 isum vdd 0 idac_driver units=4
-xdrive_bin1 bin1 clk rst_n elem_bin1 isum vdd 0 idac_driver units=2
-xdrive_bin0 bin0 clk rst_n elem_bin0 isum vdd 0 idac_driver units=1
+xdrive_seg0 therm0 clk rst_n elem_seg0 isum dump vdd 0 idac_driver units=16
+xdrive_seg1 therm1 clk rst_n elem_seg1 isum dump vdd 0 idac_driver units=16
+xdrive_seg2 therm2 clk rst_n elem_seg2 isum dump vdd 0 idac_driver units=16
+xdrive_seg3 therm3 clk rst_n elem_seg3 isum dump vdd 0 idac_driver units=16
+xdrive_seg4 therm4 clk rst_n elem_seg4 isum dump vdd 0 idac_driver units=16
+xdrive_seg5 therm5 clk rst_n elem_seg5 isum dump vdd 0 idac_driver units=16
+xdrive_seg6 therm6 clk rst_n elem_seg6 isum dump vdd 0 idac_driver units=16
+xdrive_seg7 therm7 clk rst_n elem_seg7 isum dump vdd 0 idac_driver units=16
+xdrive_seg8 therm8 clk rst_n elem_seg8 isum dump vdd 0 idac_driver units=16
+xdrive_seg9 therm9 clk rst_n elem_seg9 isum dump vdd 0 idac_driver units=16
+xdrive_seg10 therm10 clk rst_n elem_seg10 isum dump vdd 0 idac_driver units=16
+xdrive_seg11 therm11 clk rst_n elem_seg11 isum dump vdd 0 idac_driver units=16
+xdrive_seg12 therm12 clk rst_n elem_seg12 isum dump vdd 0 idac_driver units=16
+xdrive_seg13 therm13 clk rst_n elem_seg13 isum dump vdd 0 idac_driver units=16
+xdrive_seg14 therm14 clk rst_n elem_seg14 isum dump vdd 0 idac_driver units=16
+xdrive_bin3 bin3 clk rst_n elem_bin3 isum dump vdd 0 idac_driver units=8
+xdrive_bin2 bin2 clk rst_n elem_bin2 isum dump vdd 0 idac_driver units=4
+xdrive_bin1 bin1 clk rst_n elem_bin1 isum dump vdd 0 idac_driver units=2
+xdrive_bin0 bin0 clk rst_n elem_bin0 isum dump vdd 0 idac_driver units=1
 
 xelem_seg0 elem_seg0 vbn vcn stand_in_element units=16
 cw_elem_seg0 elem_seg0 0 40f
@@ -181,25 +186,25 @@ xelem_bin0 elem_bin0 vbn vcn stand_in_element units=1
 cw_elem_bin0 elem_bin0 0 20f
 
 * SKEWED COPY
-xdrive_seg0_skew therm0_skew clk rst_n elem_seg0_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg1_skew therm1_skew clk rst_n elem_seg1_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg2_skew therm2_skew clk rst_n elem_seg2_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg3_skew therm3_skew clk rst_n elem_seg3_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg4_skew therm4_skew clk rst_n elem_seg4_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg5_skew therm5_skew clk rst_n elem_seg5_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg6_skew therm6_skew clk rst_n elem_seg6_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg7_skew therm7_skew clk rst_n elem_seg7_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg8_skew therm8_skew clk rst_n elem_seg8_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg9_skew therm9_skew clk rst_n elem_seg9_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg10_skew therm10_skew clk rst_n elem_seg10_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg11_skew therm11_skew clk rst_n elem_seg11_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg12_skew therm12_skew clk rst_n elem_seg12_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg13_skew therm13_skew clk rst_n elem_seg13_skew isum_skew vdd 0 idac_driver units=16
-xdrive_seg14_skew therm14_skew clk rst_n elem_seg14_skew isum_skew vdd 0 idac_driver units=16
-xdrive_bin3_skew bin3_skew clk rst_n elem_bin3_skew isum_skew vdd 0 idac_driver units=8
-xdrive_bin2_skew bin2_skew clk rst_n elem_bin2_skew isum_skew vdd 0 idac_driver units=4
-xdrive_bin1_skew bin1_skew clk rst_n elem_bin1_skew isum_skew vdd 0 idac_driver units=2
-xdrive_bin0_skew bin0_skew clk rst_n elem_bin0_skew isum_skew vdd 0 idac_driver units=1
+xdrive_seg0_skew therm0_skew clk rst_n elem_seg0_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg1_skew therm1_skew clk rst_n elem_seg1_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg2_skew therm2_skew clk rst_n elem_seg2_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg3_skew therm3_skew clk rst_n elem_seg3_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg4_skew therm4_skew clk rst_n elem_seg4_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg5_skew therm5_skew clk rst_n elem_seg5_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg6_skew therm6_skew clk rst_n elem_seg6_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg7_skew therm7_skew clk rst_n elem_seg7_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg8_skew therm8_skew clk rst_n elem_seg8_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg9_skew therm9_skew clk rst_n elem_seg9_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg10_skew therm10_skew clk rst_n elem_seg10_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg11_skew therm11_skew clk rst_n elem_seg11_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg12_skew therm12_skew clk rst_n elem_seg12_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg13_skew therm13_skew clk rst_n elem_seg13_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_seg14_skew therm14_skew clk rst_n elem_seg14_skew isum_skew dump vdd 0 idac_driver units=16
+xdrive_bin3_skew bin3_skew clk rst_n elem_bin3_skew isum_skew dump vdd 0 idac_driver units=8
+xdrive_bin2_skew bin2_skew clk rst_n elem_bin2_skew isum_skew dump vdd 0 idac_driver units=4
+xdrive_bin1_skew bin1_skew clk rst_n elem_bin1_skew isum_skew dump vdd 0 idac_driver units=2
+xdrive_bin0_skew bin0_skew clk rst_n elem_bin0_skew isum_skew dump vdd 0 idac_driver units=1
 
 xelem_seg0_skew elem_seg0_skew vbn vcn stand_in_element units=16
 cw_elem_seg0_skew elem_seg0_skew 0 40f

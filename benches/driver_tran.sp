@@ -1,4 +1,4 @@
-driver_tran: idac_driver at units 1 and 16 with stand-in elements and summing nodes
+driver_tran: idac_driver at units 1 and 16 with stand-in elements, summing and dump nodes
 
 .param unit_current=0.61u  $ ff_hot unit current, the worst case for V_DS, at every corner
 
@@ -19,6 +19,11 @@ risum1 vref isum1_r 1k
 vmeas1 isum1_r isum1 0
 risum16 vref isum16_r 1k
 vmeas16 isum16_r isum16 0
+
+* DUMP STAND-IN
+* Its own source, as the dump buffer draws nothing from vref.
+vdump dump_source 0 {vref}
+rdump dump_source dump 1k
 
 * CLOCK, RESET AND DATA
 * The clock rises at 1, 2, 3, 4 and 5 us. Reset covers the first rising edge with d high,
@@ -53,8 +58,8 @@ xcas16 elem16 vcn mid16 0 sky130_fd_pr__nfet_01v8 w=32 l=1.0 ad=9.28 as=9.28 pd=
 celem16 elem16 0 40f  $ segment wire across the array
 
 * DRIVERS
-xd1 d clk rst_n elem1 isum1 vdd_drv1 0 idac_driver units=1
-xd16 d clk rst_n elem16 isum16 vdd_drv16 0 idac_driver units=16
+xd1 d clk rst_n elem1 isum1 dump vdd_drv1 0 idac_driver units=1
+xd16 d clk rst_n elem16 isum16 dump vdd_drv16 0 idac_driver units=16
 
 .control
 save vdd clk elem1 elem16 isum1 isum16 xd16.on xd16.off i(vmeas1) i(vmeas16) i(vdd1) i(vdd16)

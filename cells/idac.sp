@@ -13,26 +13,32 @@ xrails rail0 rail1 rail2 rail3 rail4 rail5 rail6 rail7 rail8 rail9 rail10 rail11
 + vsub vblocks vdrivers vss idac_rails
 
 * SWITCH DRIVERS
-xdrive_seg0 therm0 clk rst_n seg0 isum vdd vdrivers idac_driver units=16
-xdrive_seg1 therm1 clk rst_n seg1 isum vdd vdrivers idac_driver units=16
-xdrive_seg2 therm2 clk rst_n seg2 isum vdd vdrivers idac_driver units=16
-xdrive_seg3 therm3 clk rst_n seg3 isum vdd vdrivers idac_driver units=16
-xdrive_seg4 therm4 clk rst_n seg4 isum vdd vdrivers idac_driver units=16
-xdrive_seg5 therm5 clk rst_n seg5 isum vdd vdrivers idac_driver units=16
-xdrive_seg6 therm6 clk rst_n seg6 isum vdd vdrivers idac_driver units=16
-xdrive_seg7 therm7 clk rst_n seg7 isum vdd vdrivers idac_driver units=16
-xdrive_seg8 therm8 clk rst_n seg8 isum vdd vdrivers idac_driver units=16
-xdrive_seg9 therm9 clk rst_n seg9 isum vdd vdrivers idac_driver units=16
-xdrive_seg10 therm10 clk rst_n seg10 isum vdd vdrivers idac_driver units=16
-xdrive_seg11 therm11 clk rst_n seg11 isum vdd vdrivers idac_driver units=16
-xdrive_seg12 therm12 clk rst_n seg12 isum vdd vdrivers idac_driver units=16
-xdrive_seg13 therm13 clk rst_n seg13 isum vdd vdrivers idac_driver units=16
-xdrive_seg14 therm14 clk rst_n seg14 isum vdd vdrivers idac_driver units=16
-xdrive_bin0 bin0 clk rst_n elem_bin0 isum vdd vdrivers idac_driver units=1
-xdrive_bin1 bin1 clk rst_n elem_bin1 isum vdd vdrivers idac_driver units=2
-xdrive_bin2 bin2 clk rst_n elem_bin2 isum vdd vdrivers idac_driver units=4
-xdrive_bin3 bin3 clk rst_n elem_bin3 isum vdd vdrivers idac_driver units=8
+xdrive_seg0 therm0 clk rst_n seg0 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg1 therm1 clk rst_n seg1 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg2 therm2 clk rst_n seg2 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg3 therm3 clk rst_n seg3 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg4 therm4 clk rst_n seg4 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg5 therm5 clk rst_n seg5 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg6 therm6 clk rst_n seg6 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg7 therm7 clk rst_n seg7 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg8 therm8 clk rst_n seg8 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg9 therm9 clk rst_n seg9 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg10 therm10 clk rst_n seg10 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg11 therm11 clk rst_n seg11 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg12 therm12 clk rst_n seg12 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg13 therm13 clk rst_n seg13 isum dump vdd vdrivers idac_driver units=16
+xdrive_seg14 therm14 clk rst_n seg14 isum dump vdd vdrivers idac_driver units=16
+xdrive_bin0 bin0 clk rst_n elem_bin0 isum dump vdd vdrivers idac_driver units=1
+xdrive_bin1 bin1 clk rst_n elem_bin1 isum dump vdd vdrivers idac_driver units=2
+xdrive_bin2 bin2 clk rst_n elem_bin2 isum dump vdd vdrivers idac_driver units=4
+xdrive_bin3 bin3 clk rst_n elem_bin3 isum dump vdd vdrivers idac_driver units=8
 cw_isum isum vblocks 150f
+
+* DUMP SIDE
+* Holds the off elements at vref, so their cascode drains do not swing when they are
+* steered into isum. It draws nothing from vref.
+xdump vdd vblocks vref itail dump idac_dump
+cw_dump dump vblocks 150f
 
 * OUTPUT AMPLIFIER
 xtia vdd vblocks vref isum out itail idac_tia

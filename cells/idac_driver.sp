@@ -1,4 +1,4 @@
-.subckt idac_driver d clk rst_n elem isum vdd vss units=16
+.subckt idac_driver d clk rst_n elem isum dump vdd vss units=16
 
 * CLOCK GATE
 * open_b is low while clk is high, and stays high while rst_n is low
@@ -28,7 +28,7 @@ xreset off rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xswitch_on isum on elem vss sky130_fd_pr__nfet_01v8 w={max(0.84, 0.21*units)} l=0.15
 + ad={0.29*max(0.84, 0.21*units)} as={0.29*max(0.84, 0.21*units)}
 + pd={2*(max(0.84, 0.21*units)+0.29)} ps={2*(max(0.84, 0.21*units)+0.29)}
-xswitch_dump vdd off elem vss sky130_fd_pr__nfet_01v8 w={max(0.84, 0.21*units)} l=0.15
+xswitch_dump dump off elem vss sky130_fd_pr__nfet_01v8 w={max(0.84, 0.21*units)} l=0.15
 + ad={0.29*max(0.84, 0.21*units)} as={0.29*max(0.84, 0.21*units)}
 + pd={2*(max(0.84, 0.21*units)+0.29)} ps={2*(max(0.84, 0.21*units)+0.29)}
 

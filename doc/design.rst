@@ -34,6 +34,8 @@ on ratios only.
    * - idac_tia
      - two-stage Miller OTA with lvt input pair, nulling resistor, summing-node clamp and R_fb
        of 55 pieces
+   * - idac_dump
+     - two-stage lvt-input amplifier and NMOS follower that hold the dump node at vref
 
 Unit-sink sizing
 ----------------
@@ -63,8 +65,9 @@ sink's drain, falls.
 **Rail drop.** A source voltage error ΔV on one unit moves its current by gm · ΔV, a relative
 error of (gm/ID) · ΔV. At 9.4 S/A, 0.2 mV of rail drop between any two units is 0.19% of a
 unit, a sixth of its random sigma, and it is a smooth gradient that the common-centroid map
-cancels to first order. Each row has its own source rail with the pin at its middle column, and
-the rail network is in every simulation.
+cancels to first order. Each row has its own source rail, divided between its sites by the
+drawn met1 resistors, with its pin at the array's right-hand edge. The rail network is in every
+simulation.
 
 **Choice.** We chose W = 1.1 um, L = 10 um (11 um²) at 0.5 uA, which puts the sink at 9.4 S/A
 at tt. The length also gives the cascode enough output resistance for the summing node's swing.
@@ -139,8 +142,125 @@ The site map has 17 columns and 16 rows. Sites are taken in point-symmetric pair
 centre, nearest first. The 15 binary units (8, 4, 2, 1) take the innermost pairs, with the single
 unit of bin0 beside one spare site. The 15 segments and the reference group then take the
 remaining pairs in turn, so each group of 16 spans every distance from the centre and a linear
-gradient cancels in each. A ring of dummies is added when the array is drawn. The schematic
-leaves them out.
+gradient cancels in each. The drawn array adds a ring of dummy units, which the schematic
+leaves out.
+
+Drawn array
+-----------
+
+layout/array.py draws the array with klayout.db into build/gds/idac_array.gds (``make layout``).
+It takes the site map and the sink size of every site from cells/array.py, whose per-site size
+function ``unit_size(row, column)`` also sizes the schematic, so the netlist and the drawing
+cannot disagree.
+
+Every site holds one unit in the same orientation, with the current flowing up the column. The
+sink's source row sits under its row's rail, then come the 10 um sink gate, the mid node (sink
+drain and cascode source joined in li), the 1 um cascode gate and the drain. The sink gate is
+contacted on its right and the cascode gate on its left. A contacted p-tap strip runs beside
+every column through the whole array, within 1 um of every n-diffusion of that column, and
+meets a tap ring above and below the array, where vsub is labelled. No tap inside the array has
+a contact up to met1, so no source rail touches vsub. A ring of dummy units surrounds the array,
+and the spare site holds a dummy too. Every dummy terminal is tied to the tap in li.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Drawn
+   * - site pitch
+     - 4.0 um along a row, 15.0 um between rows
+   * - sink, cascode
+     - nfet_01v8 W = 1.1 um L = 10 um, W = 2 um L = 1 um
+   * - units and dummy ring
+     - 76 um by 270 um (19 by 18 sites)
+   * - whole cell, with the element buses
+     - 101.8 um by 275 um, 27,995 um²
+
+Each row's sink sources sit on a met1 rail 2 um wide. Each site keeps a 1 um patch of plain met1,
+and all rail metal between two patches, and from the last patch to the pin, is drawn under the
+met1 resistor marker (GDS 68/13). Magic extracts each marked piece as
+sky130_fd_pr__res_generic_m1, and LVS matches it with the schematic's resistor of the same size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - w
+     - l
+     - Between
+   * - ``rr_{row}_{column}``
+     - 2 um
+     - 3 um
+     - the patches of neighbouring sites
+   * - ``rp_{row}``
+     - 2 um
+     - 5.5 um
+     - the patch of column 16 and pin rail{row}
+
+The pin of each row sits at the right-hand end of the row, on the array's edge, because a met1
+run from the middle column would have to cross the rails of the other rows. The drawn run ends
+at the edge, and everything beyond it is still the estimate in the rail network. With every unit
+on, the rail drop between the first and last unit of a row works out by hand at about 13 uV at
+tt (0.125 ohm/sq, 0.5 uA a unit).
+
+The wiring above the rails runs in met2 and higher. vbn and vcn each have a met2 line down every
+column, joined by a met2 bar above the array (vbn) or below it (vcn). Each unit's drain rises in
+a met2 stub to its element's met3 track in that row. A track is drawn only from its element's
+met4 bus, left of the array, to the last unit of that element in the row. Every port is labelled
+on its metal in the top cell: the rails on met1, vsub on the tap ring's met1, vbn and vcn on
+met2, and the 20 elements on their met4 buses.
+
+.. figure:: array.png
+   :width: 40%
+
+   The drawn array from build/gds/idac_array.gds (drawn layout), made by ``make layout`` and
+   ``python3 layout/plot.py``. Diffusion is green, poly red, met1 blue, met1 under the resistor
+   marker yellow, met2 magenta, met3 cyan and met4 grey.
+
+We checked a 3 by 3 tile (``python3 layout/array.py --tile 7 3 7 3``) before the whole array.
+The results below are for the whole array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - DRC, Magic full rules and the kit's KLayout deck
+     - no error
+     - ``signoff run signoff/idac_array.toml --only drc,lvs,pex``
+   * - LVS
+     - 814 devices and 39 ports match (542 transistors, 272 rail resistors)
+     - same run
+   * - kit's KLayout deck sky130A.lydrc, on one thread
+     - no error
+     - ``klayout -b -r`` on a copy of the deck with ``threads(1)``
+   * - extraction
+     - 684 nfet_01v8 (271 unit pairs and 71 dummy pairs with every terminal on vsub), 272
+       res_generic_m1, 3.49 pF of wiring capacitance in 7,292 capacitors
+     - ``signoff extract signoff/idac_array.toml idac_array``
+   * - array_dnl, extracted array, no mismatch
+     - 0.0040 LSB at worst over tt, ss_cold and ff_hot
+     - ``signoff run signoff/idac_array.toml``
+
+The extracted netlist has the schematic's port order. Its wiring capacitance per net is given
+below. The schematic of the first circuit estimated 42 fF on a segment's node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring capacitance
+   * - seg0 to seg14
+     - 146 to 206 fF
+   * - ref
+     - 151 fF
+   * - bin3, bin2, bin1, bin0
+     - 91, 64, 59, 50 fF
+   * - vbn
+     - 1.21 pF
+   * - vcn
+     - 0.73 pF
 
 Gain error budget
 -----------------
@@ -155,25 +275,26 @@ systematic error in the current path count.
      - 3σ or systematic
    * - 16 reference units against the 255 array units, 3 · 1.0% · sqrt(1/16 + 1/255)
      - 0.77%
-   * - one 6:1 mirror output, 2000 um² units (idac_v2i at ss_cold)
-     - 0.75%
+   * - one 6:1 mirror output, 4000 um² units (idac_v2i at ss_cold)
+     - 0.53%
    * - converter OTA offset over 0.6 V, 400 um² lvt pair (I_ref sigma 0.21% in 16 samples of
        ``v2i_dc`` at tt)
      - 0.6%
    * - R_fb against R_ref, 55 and 5 pieces of res_high_po (estimate, not yet simulated alone)
      - 0.35%
    * - random total, root sum of squares
-     - 1.3%
+     - 1.2%
    * - converter loop gain, 77 dB in ``v2i_loop`` at tt
      - below 0.05%
    * - mirror and amplifier systematic error (0.08% and -0.22% at tt in v2i_dc and tia_dc)
      - 0.3%
    * - total against the ±3% limit
-     - 1.6%
+     - 1.5%
 
 An earlier plan counted the reference units at 0.3%, but sixteen units against the array give
 0.77% at 3σ, and a small mirror unit would have given several percent. The mirror units were
-made 2000 um² each to hold it at 0.75%. The 16-sample mismatch run at tt in CI gave gain
+made 2000 um² each to hold it at 0.75%, and later doubled to 4000 um² (two devices a unit) to
+halve their current density for the follower's headroom, which brings it to 0.53%. The 16-sample mismatch run at tt in CI gave gain
 errors from -1.61% to +0.62%.
 
 Headroom of the amplifiers
@@ -231,3 +352,541 @@ the latches hold through the low half. Each driver's switch pair is sized with i
 element. rst_n clears every latch to the dump side. In the benches the decoder runs in Icarus
 through d_cosim, and its outputs reach the drivers through bridges whose levels follow vdd, with
 0.2 ns edges.
+
+Dump side
+---------
+
+An element that is not steered into isum is steered into the dump node, which idac_dump holds
+at vref. The element's cascode drain therefore sits at the same voltage on both sides of its
+switch pair, and switching an element moves no charge into isum. The first circuit took the
+dump switches to vdd, so an off element sat near 1.0 V and emptied into isum when it was
+steered in, which moved out backwards by 13.6 LSB on the full-scale step at tt.
+
+idac_dump is a two-stage amplifier with an lvt PMOS input pair (W/L 20/1, each device in its own
+n-well tied to the tail), an NMOS mirror load, an NMOS second stage and a Miller capacitor of
+2 pF with a 5 kOhm nulling resistor. The second stage drives the gate of a 40/0.5 nfet_01v8_lvt
+follower whose source is the dump node. The follower sources every element current on the dump
+side, 0 to 127.5 uA, and a 10 uA sink keeps it conducting at code 255. vref reaches only the
+gate of one input device, so the buffer draws no current from the vref pin. Its currents are
+mirrored from the gate line of the output amplifier's bias diode (0.5 uA per square), so they
+follow the converter. It adds about 40 uA to the supply, because the element current on the
+dump side was already drawn from vdd by the first circuit.
+
+.. list-table:: Dump buffer (schematic blocks, extracted array)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - phase margin, codes 0 and 255, every corner at -40 and 125 C
+     - 72.9 to 80.6 degrees (crossover 3.2 to 6.7 MHz)
+     - ``signoff sim signoff/idac.toml dump_loop --corner tt,ss_cold,ff_hot``
+   * - DC loop gain
+     - 59.7 to 67.5 dB
+     - same run
+   * - smallest V_DS less V_DSsat, codes 0 and 255, every corner at -40 and 125 C
+     - 0.105 V (input pair at ff_hot, 125 C)
+     - ``signoff sim signoff/idac.toml dump_dc --corner tt,ss_cold,ff_hot``
+   * - dump node less isum
+     - 1.1 to 1.8 mV
+     - same run
+   * - current drawn from the vref pin
+     - 0 (the model has no gate current)
+     - same run
+
+The loop-gain bench (benches/dump_loop.sp) breaks the loop at the inverting input with Tian's
+probe and runs on the whole core with the latches open, so its load is the real array and
+drivers at codes 0 (all 255 units on the dump side) and 255 (none). measure/loopgain.py reads
+the margin. The DC bench (benches/dump_dc.sp) prints the margin of the tail, pair, second
+stage, sink and follower at both codes.
+
+The backward excursion of out is measured on the simulator's own time steps within each step's
+window, never on the 1 us grid that the ramp decks sample. For an upward step it is how far out
+falls below its value at the step's clock edge, and for a downward step how far it rises above
+it (measure/settling.py, with known-answer tests on the first circuit's step). The settling
+bench now steps 0 to 255 at 3.01 us and back to 0 at 7.01 us.
+
+.. list-table:: Backward excursion and settling (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - carry ramp, largest backward excursion (LSB)
+     - 0.04
+     - 0.08
+     - 0.05
+   * - step 0 to 255, backward excursion (LSB)
+     - 3.10
+     - 2.38
+     - 4.07
+   * - step 255 to 0, backward excursion (LSB)
+     - 8.46
+     - 6.19
+     - 11.42
+   * - settling, 0 to 255 (us)
+     - 0.41
+     - 0.50
+     - 0.33
+   * - settling, 255 to 0 (us)
+     - 0.44
+     - 0.54
+     - 0.36
+
+The settling figures are the worst of -40, 27 and 125 C from ``signoff sim signoff/idac.toml
+settling --schematic --corner tt,ss_cold,ff_hot``, and the worst backward excursions are at
+125 C. The ramp runs at each corner's own temperature, at ss_cold and ff_hot from the same
+command with ``ramp``, and at tt from the same bench before the extracted array was switched
+in. With the dump node held, the carry ramp moves backwards by a
+small fraction of an LSB, where the first circuit moved 1.78 LSB at 127 to 128. The full-scale
+steps still move backwards for about 3 ns, because the output amplifier answers isum's move a
+few nanoseconds late (doc/failures.rst), so the row ``settling_backward`` is unmet. The first
+circuit's upward step read 13.6 LSB at tt, 27 C on the same measure.
+
+The supply row reads 0.512, 0.473 and 0.571 mA at tt, ss_cold and ff_hot (``signoff sim
+signoff/idac.toml supply --corner tt,ss_cold,ff_hot``, with the extracted array), against
+0.473, 0.436 and 0.529 mA on the schematic array before the dump buffer. The linearity bench at tt is unchanged (DNL 0.012 LSB, INL
+0.021 LSB, zero scale -0.20 mV, gain error -0.20%, ``signoff sim signoff/idac.toml linearity
+--schematic --corner tt --samples 0``), and the vref pin stays at 0.6 V.
+
+With the dump buffer in place the other whole-circuit rows still hold (schematic,
+``--schematic --corner tt,ss_cold,ff_hot``). pm_output reads 79.4 to 94.0 degrees and
+pm_converter 76.3 to 80.1 degrees at -40, 27 and 125 C. Start-up to code 128 takes 1.74 to
+4.60 us, the longest with the 1 us supply ramp at 125 C. That is about 1.5 us more than the
+figures in the README, but the converter changed in the same period, so the share of each
+change is not known. driver_tran and decoder_cosim take a dump stand-in of their own (a source
+at vref through 1 kOhm and 10 Ohm) and meet their rows at the three corners.
+
+Crossings
+---------
+
+The locked corners pair slow with cold and fast with hot. We also run each block's shortest
+bench once at the crossings of the specification's ranges, outside CI, with their own corners
+in benches/crossings.toml:
+
+- ss at 125 C and 1.62 V with high passives, ff at 125 C and 1.62 V with low passives, ff at
+  -40 C and 1.98 V with low passives;
+- ss with low passives and ff with high passives, each at -40 C and 125 C;
+- sf and fs with typical passives, at -40 C and 125 C.
+
+Where the range leaves the supply free we take 1.62 V, because every stack of the converter
+and the amplifiers hangs from vdd, while the sink stack under isum is set by vref and does not
+see the supply. Figures come from the schematic (``make crossings``, which runs
+``signoff sim benches/crossings.toml v2i_dc v2i_loop tia_dc tia_loop tia_step array_dc
+driver_tran v2i_startup --out build/crossings -j 3``). Each column is named after the row of
+signoff/idac.toml whose bound applies, and a value that misses it is marked. The table below
+is typed by benches/crossings_table.py from the run's spec/values.csv
+(``python3 benches/crossings_table.py build/crossings/spec/values.csv``).
+
+The converter figures here come after three repairs. The mirror diode's cascode now sits in
+weak inversion at four times the unit width, and its bias diode was widened to centre the
+unit's V_SD between the unit's and the cascode's V_DSsat. The OTA's PMOS cascodes have their
+own bias. At fs, 125 C, 1.62 V the diode unit and its cascode keep 55 and 57 mV, and the
+OTA ceiling keeps 118 mV at fs, -40 C and 146 mV at fs, 125 C. The follower at sf, -40 C,
+1.62 V still has only 23 mV, because the lvt diode's V_SG there is 0.95 V. A wider diode unit
+would lower it, but it would take the V_SD that the cascode needs at fs, 125 C, so that case
+stands as a listed miss. In this run every driver_tran value is missing, because the driver's
+ports were being changed while it ran and the bench did not yet match them.
+
+.. list-table:: Converter operating point
+   :header-rows: 1
+
+   * - Corner
+     - v2i_current (%), -1 to 1
+     - v2i_mirror (%), -0.5 to 0.5
+     - v2i_tail_margin (V), >= 0.05
+     - v2i_ota_margin (V), >= 0.05
+     - v2i_ceiling_margin (V), >= 0.05
+     - v2i_follower_margin (V), >= 0.05
+     - v2i_diode_margin (V), >= 0.05
+     - v2i_diode_unit_margin (V), no bound
+     - v2i_diode_cascode_margin (V), no bound
+     - v2i_mirror_margin (V), >= 0.05
+   * - ss_hot (ss, 1.62 V, 125 C, high)
+     - -0.0137
+     - 0.12
+     - 0.382
+     - 0.0884
+     - 0.211
+     - 0.293
+     - 0.0692
+     - 0.0692
+     - 0.271
+     - 0.0696
+   * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
+     - -0.0115
+     - 0.186
+     - 0.464
+     - 0.0907
+     - 0.184
+     - 0.387
+     - 0.0548
+     - 0.0548
+     - 0.125
+     - 0.0576
+   * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
+     - -0.0108
+     - 0.186
+     - 0.613
+     - 0.0844
+     - 0.523
+     - 0.554
+     - 0.0667
+     - 0.0667
+     - 0.456
+     - 0.0712
+   * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
+     - -0.0319
+     - -0.0388
+     - 0.119
+     - 0.0589
+     - 0.147
+     - 0.0511
+     - 0.0692
+     - 0.0692
+     - 0.623
+     - 0.0635
+   * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
+     - -0.0137
+     - 0.0911
+     - 0.329
+     - 0.103
+     - 0.168
+     - 0.245
+     - 0.0608
+     - 0.0608
+     - 0.289
+     - 0.0587
+   * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
+     - -0.0279
+     - 0.0725
+     - 0.295
+     - 0.0721
+     - 0.196
+     - 0.23
+     - 0.0716
+     - 0.0716
+     - 0.442
+     - 0.0712
+   * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
+     - -0.0113
+     - 0.221
+     - 0.52
+     - 0.0785
+     - 0.23
+     - 0.438
+     - 0.0631
+     - 0.0631
+     - 0.106
+     - 0.0687
+   * - sf_cold (sf, 1.62 V, -40 C, typical)
+     - -0.0343
+     - -0.0257
+     - 0.0955
+     - 0.0738
+     - 0.221
+     - **0.0226 (fail)**
+     - 0.0746
+     - 0.0746
+     - 0.668
+     - 0.0699
+   * - sf_hot (sf, 1.62 V, 125 C, typical)
+     - -0.0134
+     - 0.103
+     - 0.316
+     - 0.0872
+     - 0.253
+     - 0.227
+     - 0.0674
+     - 0.0674
+     - 0.333
+     - 0.0671
+   * - fs_cold (fs, 1.62 V, -40 C, typical)
+     - -0.0261
+     - 0.0648
+     - 0.322
+     - 0.0812
+     - 0.118
+     - 0.262
+     - 0.0664
+     - 0.0664
+     - 0.391
+     - 0.0651
+   * - fs_hot (fs, 1.62 V, 125 C, typical)
+     - -0.0121
+     - 0.261
+     - 0.54
+     - 0.0902
+     - 0.146
+     - 0.464
+     - 0.0549
+     - 0.0549
+     - 0.0569
+     - 0.0612
+
+.. list-table:: Converter loop and start-up
+   :header-rows: 1
+
+   * - Corner
+     - pm_converter (deg), >= 50
+     - v2i_loop_gain (dB), no bound
+     - v2i_startup (us), <= 5
+     - v2i_startup_slow (us), no bound
+   * - ss_hot (ss, 1.62 V, 125 C, high)
+     - 78.5
+     - 71.4
+     - 3.34
+     - 0
+   * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
+     - 75.1
+     - 71.6
+     - 2.83
+     - 0
+   * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
+     - 76
+     - 76
+     - 1.73
+     - 0
+   * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
+     - 79.2
+     - 69
+     - 2.62
+     - 0
+   * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
+     - 75.4
+     - 71.1
+     - 3.09
+     - 0
+   * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
+     - 79.2
+     - 74.4
+     - 2.37
+     - 0
+   * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
+     - 78.3
+     - 71.5
+     - 3.08
+     - 0
+   * - sf_cold (sf, 1.62 V, -40 C, typical)
+     - 82.6
+     - 70.3
+     - 3.11
+     - 0
+   * - sf_hot (sf, 1.62 V, 125 C, typical)
+     - 77.2
+     - 71.8
+     - 3.13
+     - 0
+   * - fs_cold (fs, 1.62 V, -40 C, typical)
+     - 77.8
+     - 72
+     - 2.39
+     - 0
+   * - fs_hot (fs, 1.62 V, 125 C, typical)
+     - 76.8
+     - 70.4
+     - 3.07
+     - 0
+
+.. list-table:: Output amplifier
+   :header-rows: 1
+
+   * - Corner
+     - tia_offset (mV), no bound
+     - tia_gain (%), no bound
+     - tia_tail_margin (V), >= 0.05
+     - tia_second_stage_margin (V), >= 0.05
+     - pm_output (deg), >= 50
+     - settling (us), <= 2
+     - settling_down (us), no bound
+   * - ss_hot (ss, 1.62 V, 125 C, high)
+     - 0.0666
+     - -0.219
+     - 0.349
+     - 0.167
+     - 81.9
+     - 0.514
+     - 0.512
+   * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
+     - -0.105
+     - -0.335
+     - 0.441
+     - 0.134
+     - 78
+     - 0.327
+     - 0.31
+   * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
+     - -0.4
+     - -0.227
+     - 0.588
+     - 0.48
+     - 82.9
+     - 0.256
+     - 0.254
+   * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
+     - -0.161
+     - -0.207
+     - 0.0966
+     - 0.204
+     - 77.3
+     - 0.224
+     - 0.278
+   * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
+     - 0.173
+     - -0.23
+     - 0.302
+     - 0.149
+     - 76.2
+     - 0.291
+     - 0.305
+   * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
+     - -0.475
+     - -0.245
+     - 0.272
+     - 0.205
+     - 85.7
+     - 0.402
+     - 0.451
+   * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
+     - -0.23
+     - -0.308
+     - 0.491
+     - 0.154
+     - 83.8
+     - 0.559
+     - 0.517
+   * - sf_cold (sf, 1.62 V, -40 C, typical)
+     - -0.305
+     - -0.226
+     - 0.0728
+     - 0.217
+     - 79.7
+     - 0.292
+     - 0.384
+   * - sf_hot (sf, 1.62 V, 125 C, typical)
+     - -0.0424
+     - -0.24
+     - 0.286
+     - 0.165
+     - 78.7
+     - 0.391
+     - 0.407
+   * - fs_cold (fs, 1.62 V, -40 C, typical)
+     - -0.344
+     - -0.236
+     - 0.3
+     - 0.191
+     - 83.4
+     - 0.319
+     - 0.353
+   * - fs_hot (fs, 1.62 V, 125 C, typical)
+     - 0.123
+     - -0.475
+     - 0.509
+     - 0.137
+     - 82.2
+     - 0.471
+     - 0.41
+
+.. list-table:: Array and drivers
+   :header-rows: 1
+
+   * - Corner
+     - array_sink_margin (V), >= 0.05
+     - array_cascode_margin (V), >= 0.05
+     - array_rail_spread (mV), <= 0.2
+     - driver_reset, >= 1
+     - driver_latch, >= 1
+   * - ss_hot (ss, 1.62 V, 125 C, high)
+     - 0.107
+     - 0.164
+     - 0.0622
+     - **missing**
+     - **missing**
+   * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
+     - 0.124
+     - 0.125
+     - 0.0588
+     - **missing**
+     - **missing**
+   * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
+     - 0.103
+     - 0.262
+     - 0.0383
+     - **missing**
+     - **missing**
+   * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
+     - 0.103
+     - 0.252
+     - 0.0389
+     - **missing**
+     - **missing**
+   * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
+     - 0.125
+     - 0.109
+     - 0.0597
+     - **missing**
+     - **missing**
+   * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
+     - 0.0914
+     - 0.297
+     - 0.04
+     - **missing**
+     - **missing**
+   * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
+     - 0.107
+     - 0.177
+     - 0.0613
+     - **missing**
+     - **missing**
+   * - sf_cold (sf, 1.62 V, -40 C, typical)
+     - 0.0968
+     - 0.277
+     - 0.0394
+     - **missing**
+     - **missing**
+   * - sf_hot (sf, 1.62 V, 125 C, typical)
+     - 0.115
+     - 0.148
+     - 0.0603
+     - **missing**
+     - **missing**
+   * - fs_cold (fs, 1.62 V, -40 C, typical)
+     - 0.0952
+     - 0.278
+     - 0.0394
+     - **missing**
+     - **missing**
+   * - fs_hot (fs, 1.62 V, 125 C, typical)
+     - 0.113
+     - 0.149
+     - 0.0603
+     - **missing**
+     - **missing**
+
+Values that miss the bound of the row of the same name in signoff/idac.toml:
+
+- v2i_follower_margin at sf_cold: 0.0226 against >= 0.05
+- driver_reset at ss_hot: no value
+- driver_latch at ss_hot: no value
+- driver_reset at ff_hot_1v62: no value
+- driver_latch at ff_hot_1v62: no value
+- driver_reset at ff_cold_1v98: no value
+- driver_latch at ff_cold_1v98: no value
+- driver_reset at ss_rlow_cold: no value
+- driver_latch at ss_rlow_cold: no value
+- driver_reset at ss_rlow_hot: no value
+- driver_latch at ss_rlow_hot: no value
+- driver_reset at ff_rhigh_cold: no value
+- driver_latch at ff_rhigh_cold: no value
+- driver_reset at ff_rhigh_hot: no value
+- driver_latch at ff_rhigh_hot: no value
+- driver_reset at sf_cold: no value
+- driver_latch at sf_cold: no value
+- driver_reset at sf_hot: no value
+- driver_latch at sf_hot: no value
+- driver_reset at fs_cold: no value
+- driver_latch at fs_cold: no value
+- driver_reset at fs_hot: no value
+- driver_latch at fs_hot: no value

@@ -86,8 +86,8 @@ A test named here as pending stands in signoff/pending until its part is built.
    * - DR10
      - Kind "models" has no LVS, so a layout fault there can never be caught.
      - Serious
-     - The drawn array will get a configuration of kind analog of its own.
-     - Pending until the array is drawn.
+     - The drawn array has a configuration of kind analog of its own, signoff/idac_array.toml.
+     - ``drc`` and ``lvs`` there, and the planted fault cascode_via, which ``lvs`` catches.
    * - DR11
      - A frozen output met a ramp limit of zero, and a start-up judged against its own final
        value passed a dead converter.
@@ -121,14 +121,104 @@ A test named here as pending stands in signoff/pending until its part is built.
      - The drop along each row's source rail was in no simulation, because the row rails
        were single nets.
      - Serious
-     - Each row's rail is divided between its 17 sites by met1 resistors in the schematic,
-       with the pin in the middle of the row. The drawn array must keep the same split.
+     - Each row's rail is divided between its 17 sites by met1 resistors, drawn under the
+       metal-resistor marker, so the extracted array carries the drawn values. The pin sits
+       at the row's end on the array's edge.
      - Row ``array_rail_spread`` (at most 0.2 mV across the whole array).
    * - Second review, 3
      - Sixteen reference units give 0.9% of gain error at 3 sigma, not 0.3%, and a small
        mirror gives several percent.
      - Serious
-     - The mirror units are 2000 um^2 each (0.7% at 3 sigma when cold), the budget is
-       corrected in doc/design.rst, and the start-up bench carries the mirror's gate
-       capacitance.
+     - The mirror units were made 2000 um^2 each (0.7% at 3 sigma when cold) and are now
+       4000 um^2 (0.53%), the budget is corrected in doc/design.rst, and the start-up bench
+       carries the mirror's gate capacitance.
      - Rows ``gain_error_mismatch`` and ``startup``.
+   * - R5
+     - The linearity bench builds 256 codes from 21 measured codes and printed its
+       superposition residual, but no row held it, so a change that broke superposition
+       would leave DNL and INL silently wrong.
+     - Serious
+     - A project row holds the residual within 0.02 LSB in magnitude at every corner.
+     - Row ``superposition`` (linearity.superposition_lsb).
+   * - R1
+     - At fs, 125 C, 1.62 V the mirror diode's cascode had 1.4 mV over V_DSsat and the 6:1
+       mirror error rose to 0.25%. The unit's V_SG there (0.49 V) is less than the unit's and
+       the cascode's V_DSsat plus 50 mV each, with the cascode at 0.10 V.
+     - Serious
+     - Cascodes four units wide in weak inversion (0.07 V of V_DSsat), and a wider vcp diode
+       that centres the unit's V_SD. Unit and cascode keep 55 and 57 mV there.
+     - ``make crossings``; rows ``v2i_diode_margin`` and ``v2i_mirror`` at every corner and
+       at -40 and 125 C, and ``v2i_diode_margin_low_supply`` (1.62 V, 125 C).
+   * - R2, follower
+     - At sf, -40 C, 1.62 V the follower had 23 mV over V_DSsat, because the lvt diode's V_SG
+       reaches 0.95 V there. The kit's sf corner has its slowest lvt PMOS.
+     - Minor
+     - The mirror unit runs at half the density (two W=100 L=20 devices at 4 uA), which
+       holds that V_SG to 0.89 V. The diode loop closes through an NMOS level shift with its
+       gate on vdd, which is in triode when the PMOS is slow and cold. When the PMOS is fast
+       and hot it saturates and gives the in-loop cascode back the V_SD that the lower V_SG
+       takes. The follower keeps 87 mV at sf, -40 C, and the diode unit and cascode 88 and
+       167 mV at fs, 125 C.
+     - ``make crossings``; rows ``v2i_follower_margin``, ``v2i_diode_margin``,
+       ``v2i_diode_margin_low_supply`` and ``v2i_startup``.
+   * - R2, OTA ceiling
+     - At fs, 1.62 V the converter OTA's ceiling was 43 and 44 mV over the follower gate at
+       -40 and 125 C, because its PMOS cascodes shared vcp and left the loads 0.3 to 0.4 V.
+     - Minor
+     - The OTA's PMOS cascodes have their own bias (vcpo). The ceiling keeps 118 and 146 mV.
+     - ``make crossings``; row ``v2i_ceiling_margin``.
+   * - R7
+     - Substrate ties only around the array would leave some 150 units beyond the 6 um
+       latch-up reach that Magic's full rules apply.
+     - Serious
+     - A contacted p-tap strip on vsub beside every column, within 1 um of the nearest
+       n-diffusion, and never touching a source rail. A 3 by 3 tile was checked with Magic's
+       full rules and the kit's KLayout deck first; with its taps removed Magic reports 100
+       LU.2 errors.
+     - ``drc`` in signoff/idac_array.toml.
+   * - R8
+     - array_dc read operating points of named devices inside the array, which extraction
+       renumbers, so its three rows could not run on the extracted array.
+     - Serious
+     - V_DS comes from the unit nets, which keep their schematic names, and V_DSsat from a
+       replica unit on the same vbn and vcn, whose size a test ties to cells/array.py. At tt
+       the new bench gives the same margins as the device reads within 0.03 mV on the
+       schematic, and the same figures on the extracted array.
+     - Rows ``array_sink_margin``, ``array_cascode_margin`` and ``array_rail_spread`` on the
+       extracted array at every corner and at -40 and 125 C; tests/test_array_replica.py.
+   * - R9
+     - The sink_length patch changed only the netlist writer, so on the extracted array it
+       would change nothing and count as not caught.
+     - Serious
+     - One per-site size function, ``unit_size`` in cells/array.py, sizes both the netlist and
+       the drawing. The patch is cut against it, and its build regenerates both.
+     - ``faults`` in signoff/idac.toml (sink_length fails ``dnl`` on the extracted array).
+   * - R3
+     - At tt the off elements sat near 1.0 V on the dump side and emptied into isum when
+       steered in. The full-scale step first fell 13.6 LSB (0.600 to 0.562 V) for about
+       5 ns, and the carry ramp fell 1.78 LSB at 127 to 128.
+     - Serious
+     - The dump side is a node of its own held at vref by idac_dump, so the element's
+       cascode drain does not move when it is switched. The carry ramp now moves backwards
+       by 0.08 LSB at most (ss_cold). The full-scale steps still move backwards, up to 11.4 LSB
+       on the way down at ff_hot, 125 C, because the output amplifier answers late. That
+       part is open.
+     - Rows ``ramp_backward`` and ``settling_backward`` (at most 1 LSB, on the raw
+       waveform within each step); the first circuit's step in tests/test_settling.py.
+   * - R4
+     - The settling bench only stepped up, while a DVS reference steps down as often.
+     - Serious
+     - The settling bench steps 255 to 0 at 7.01 us, after the upward step has settled.
+       It settles in 0.29 to 0.54 us across the corners and temperature ends.
+     - Row ``settling_down`` (at most 2 us at every corner and at -40 and 125 C).
+   * - R10
+     - A dump node fed from the vref pin would carry (255 - code) x 0.5 uA through the
+       bench's 100 Ohm, sag the pin by up to 12.75 mV, and give about -1.33 LSB of INL and
+       +4% of gain error.
+     - Serious
+     - idac_dump has its own follower from vdd, and vref reaches only an input gate. Its
+       current is counted in the supply row, its loop is shown at codes 0 and 255, and its
+       load step is in both full-scale steps of the settling bench.
+     - Rows ``supply_current``, ``pm_dump``, ``dump_margin``, ``settling`` and
+       ``settling_down``; the linearity bench at tt (DNL, INL, zero scale and gain error
+       unchanged).

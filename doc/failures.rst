@@ -24,6 +24,28 @@ Converter (idac_v2i)
   30 us through the large gate capacitance. Every transient bench now uses Gear integration.
 - **Offset near its budget.** A 40/4 input pair gave an I_ref sigma of 0.28%. The pair is now
   80/5, which gives 0.17 to 0.22%.
+- **Diode cascode in triode at fs, 125 C.** The crossing run at fs, 125 C, 1.62 V gave the
+  in-loop cascode 1.4 mV over V_DSsat and a mirror error of 0.25%. The fs corner has the
+  lowest lvt PMOS threshold, so the unit's V_SG (0.49 V) could not hold its own V_DSsat
+  (0.30 V) and the cascode's (0.10 V) with 50 mV each. The cascodes are now four units wide,
+  at 0.07 V of V_DSsat, and a wider vcp diode centres the unit's V_SD between the two.
+- **Follower margin at sf, -40 C.** The kit's sf corner has its slowest lvt PMOS, and the
+  diode's V_SG reached 0.95 V there, which left the follower 23 mV over V_DSsat. Halving the
+  unit density alone lowers that V_SG by 65 mV, but at fs, 125 C it takes the V_SD that the
+  in-loop cascode needs, and unit and cascode fall to 41 mV each. The unit now runs at half
+  the density, and the diode loop closes through an NMOS (xshift) with its gate on vdd. It is
+  in triode when the PMOS is slow and cold, and when the PMOS is fast and hot it saturates and
+  holds the cascode drain 0.1 to 0.2 V below the mirror gate. The follower keeps 87 mV at sf,
+  -40 C, and unit and cascode keep 88 and 167 mV at fs, 125 C.
+- **Start-up stalled behind the level shift.** With xshift alone, the kick left the cascode
+  drain near vdd with xshift off, and only its 1 uA feed recharged the doubled mirror gate, so
+  start-up took 11 to 18 us at 125 C. A PMOS from the cascode drain to the mirror gate,
+  reverse biased in operation, now returns the excess diode current, and the kick is twice as
+  wide for twice the gate. The slowest start is 4.2 us (ss_cold, 125 C), against 3.3 us
+  before the change.
+- **OTA ceiling at fs.** The OTA's PMOS cascodes shared the mirror's vcp, which gave its loads
+  0.3 to 0.4 V of V_SD and held the ceiling 43 mV over the follower gate. They now have their
+  own bias diode.
 
 Bias and array
 --------------
@@ -82,3 +104,47 @@ Benches
   about 25 degrees of margin would have read well above the limit. The margin is now 180
   degrees less the magnitude of the unwrapped crossing phase, and a known-answer test with two
   right-half-plane poles holds it.
+
+Drawn array
+-----------
+
+- **Rail pin in the middle of the row.** The schematic took each row's rail out at its middle
+  column, but a met1 run from there would cross the rails of the neighbouring rows. The pin is
+  now at the right-hand end of the row, and ``rp_`` is the 5.5 um of marked met1 from the last
+  site to the array's edge.
+- **Heavy element nodes.** The first drawing gave every row a full-length met3 track for every
+  element, and the extraction put 386 fF on seg0 and 448 fF on seg7. Tracks now run only from
+  the element's bus to its last unit in the row, which gives 146 to 206 fF.
+- **Strap via enclosure.** The first cut of the cascode_via fault ended its met1 strap 0.075 um
+  past the via, and both DRC decks flagged via.5a. The strap now ends 0.1 um past it, so the
+  fault passes DRC and only LVS catches it.
+
+Dump side
+---------
+
+- **Dump switches on vdd.** The first driver took each dump switch's drain to vdd, so an off
+  element's node sat near 1.0 V and emptied into isum when it was steered in. At tt the
+  full-scale step first fell 13.6 LSB within 5 ns (tests/cases/first_step_up.txt), and the
+  carry ramp fell 1.78 LSB at 127 to 128. The dump side is now a node of its own held at vref
+  by idac_dump, and the carry ramp moves backwards by 0.04 to 0.08 LSB at most at tt, ss_cold and ff_hot.
+- **Full-scale steps still move backwards.** With the dump node held, the full-scale step at tt,
+  27 C still falls 2.6 LSB on the way up and rises 6.3 LSB on the way down, each for about 3 ns
+  (4.1 and 11.4 LSB at ff_hot, 125 C). The dump node is not the cause. On a scratch copy of
+  the netlist a 20 pF capacitor on it
+  changed neither figure, and half-width charge-cancelling dummies on isum moved them by less
+  than 0.5 LSB. The output amplifier answers a few nanoseconds after isum moves. Until then out
+  follows isum through R_fb on the way up, and on the way down the class-A load's surplus
+  lifts out as the R_fb current falls. A capacitor from isum to ground slows isum enough to
+  help (2, 4 and 6 pF gave 2.3, 1.4 and 0.9 LSB at tt, the worse of the two steps), but 6 pF
+  took pm_output at ff_hot down to 53 degrees, so it was not kept. Slower switch gates
+  made the upward step worse, because the longer make-before-break overlap lets the dump
+  node's own step reach isum. The repair belongs in the output amplifier, and
+  ``settling_backward`` stays unmet until then.
+- **A 1 us grid hides a 20 ns excursion.** The ramp decks linearize out to a 1 us grid before
+  writing it, so an excursion between samples could not be measured. They now also write the
+  simulator's own time steps (ramp_raw.txt, at most 5 ns apart), and measure/ramp.py refuses a
+  step window whose samples are more than 10 ns apart.
+- **Carry ramp past its time limit on the extracted array.** With the extracted array the ramp
+  bench at tt and ss_cold ran past its 36-minute limit on a loaded machine and was stopped with
+  no result. The ramp figures in doc/design.rst are from the schematic array (``--schematic``).
+  The limit in signoff/idac.toml must be measured again on the extracted array.

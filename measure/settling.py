@@ -1,8 +1,13 @@
-"""Settling time of a step from a sampled waveform."""
+"""Settling time and backward excursion of a step from a sampled waveform."""
 
 import argparse
 
-from measure.common import MeasureError, in_run_folder, print_figures, read_columns, read_value, run
+from measure.common import MeasureError, in_run_folder, print_figures, read_value, run
+from measure.linearity import ideal_lsb
+
+# Finer than the shortest excursion seen (about 20 ns), so one that lasts a few
+# nanoseconds is still sampled.
+MAX_GAP = 10e-9
 
 
 def settle_time(times, values, edge, band, final=None):
@@ -40,6 +45,74 @@ def settle_time(times, values, edge, band, final=None):
     return t0 + (limit - v0) * (t1 - t0) / (v1 - v0) - edge
 
 
+def read_waveform(path):
+    """'time volts' rows of a text waveform. Lines starting with # are comments."""
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    times, values = [], []
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected 2 fields, got {len(fields)}")
+            try:
+                times.append(float(fields[0]))
+                values.append(float(fields[1]))
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from error
+    if len(times) < 2:
+        raise MeasureError(f"{path}: no waveform")
+    return times, values
+
+
+def value_at(times, values, time):
+    """Linear interpolation of the waveform at time, which must lie inside it."""
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{time:g} s lies outside the waveform")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return values[high]
+    share = (time - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def backward(times, values, edge, end, direction):
+    """How far the waveform moves against direction (+1 up, -1 down) from its value at edge,
+    between edge and end, in volts and never below zero.
+
+    The raw samples are used. A waveform with a gap over MAX_GAP inside the window cannot
+    resolve a short excursion, so it is refused.
+    """
+    if direction not in (1, -1):
+        raise MeasureError("direction must be +1 or -1")
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform too short")
+    if not edge < end:
+        raise MeasureError("window ends before it starts")
+    start = value_at(times, values, edge)
+    window = [start, value_at(times, values, end)]
+    inside = [index for index, time in enumerate(times) if edge < time < end]
+    window += [values[index] for index in inside]
+    points = [edge] + [times[index] for index in inside] + [end]
+    if any(later < earlier for earlier, later in zip(points, points[1:])):
+        raise MeasureError("sample times do not rise")
+    if max(later - earlier for earlier, later in zip(points, points[1:])) > MAX_GAP:
+        raise MeasureError(f"samples more than {MAX_GAP * 1e9:g} ns apart between {edge:g} and {end:g} s")
+    if direction > 0:
+        return max(0.0, start - min(window))
+    return max(0.0, max(window) - start)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", help="file of 'time volts' lines")
@@ -51,19 +124,53 @@ def main():
     parser.add_argument("--expect", type=float, help="volts the output must settle to")
     parser.add_argument("--tolerance", type=float, help="volts the settled output may lie from --expect")
     parser.add_argument("--name", default="settle_us")
+    parser.add_argument("--until", type=float, help="seconds; end of the step, default the end of the waveform")
+    parser.add_argument("--down-edge", type=float, help="seconds; edge of a full-scale step back down, timed as settle_down_us")
+    parser.add_argument("--vref", type=float, help="volts; prints the backward excursion of every step in LSB")
     arguments = parser.parse_args()
     if (arguments.expect is None) != (arguments.tolerance is None):
         raise MeasureError("--expect and --tolerance go together")
-    rows = read_columns(in_run_folder(arguments.waveform), 2)
-    times = [row[0] for row in rows]
-    values = [row[1] for row in rows]
+    times, values = read_waveform(in_run_folder(arguments.waveform))
     edge = arguments.edge
     if edge is None:
         edge = read_value(in_run_folder(arguments.edge_file))
+    until = arguments.until if arguments.until is not None else times[-1]
+    if arguments.down_edge is not None and arguments.until is None:
+        raise MeasureError("--down-edge needs --until, the end of the first step")
+    up_times, up_values = window(times, values, until)
     if arguments.expect is not None:
-        check_level(values[-1], arguments.expect, arguments.tolerance)
-    settle = settle_time(times, values, edge, arguments.band, arguments.final)
-    print_figures({arguments.name: settle * 1e6, "final_v": values[-1]})
+        check_level(up_values[-1], arguments.expect, arguments.tolerance)
+    settle = settle_time(up_times, up_values, edge, arguments.band, arguments.final)
+    figures = {arguments.name: settle * 1e6, "final_v": up_values[-1]}
+    if arguments.down_edge is not None:
+        if not until <= arguments.down_edge < times[-1]:
+            raise MeasureError("the down edge must follow the end of the first step")
+        check_return(times, values, edge, until, arguments.down_edge)
+        figures["settle_down_us"] = settle_time(times, values, arguments.down_edge, arguments.band) * 1e6
+        figures["final_down_v"] = values[-1]
+    if arguments.vref is not None:
+        steps = [(edge, until, 1 if up_values[-1] > value_at(times, values, edge) else -1)]
+        if arguments.down_edge is not None:
+            steps.append((arguments.down_edge, times[-1], -steps[0][2]))
+        excursion = max(backward(times, values, start, end, direction) for start, end, direction in steps)
+        figures["backward_lsb"] = excursion / ideal_lsb(arguments.vref)
+    print_figures(figures)
+
+
+def window(times, values, until):
+    """The waveform up to and including time until."""
+    count = sum(1 for time in times if time <= until)
+    if count < 2:
+        raise MeasureError(f"no waveform before {until:g} s")
+    return times[:count], values[:count]
+
+
+def check_return(times, values, edge, until, down_edge):
+    """The step back must undo most of the first step, so a frozen output never reads 0 us."""
+    first = value_at(times, values, until) - value_at(times, values, edge)
+    back = values[-1] - value_at(times, values, down_edge)
+    if first == 0 or -back / first < 0.5:
+        raise MeasureError(f"the step back moves {back:.4g} V after a step of {first:.4g} V")
 
 
 def check_level(final, expect, tolerance):

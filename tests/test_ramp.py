@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from measure import ramp
@@ -65,3 +67,67 @@ def test_wrong_sample_count_fails():
     codes = ramp.ramp_codes(112, 144, back=True)
     with pytest.raises(MeasureError):
         ramp.figures([0.9] * (len(codes) - 1), VREF, codes)
+
+
+# BACKWARD EXCURSION ON THE RAW WAVEFORM
+
+def stepped(codes, glitches, lead=0.99e-6):
+    """1 ns waveform of codes clocked at j+2.01 us, with glitches[j] volts against step j."""
+    times, values = [], []
+    level = VREF + codes[0] * LSB
+    for index, code in enumerate(codes):
+        edge = (index + 2.01) * 1e-6 if index else 0.0
+        target = VREF + code * LSB
+        direction = 1 if code >= level_code(level) else -1
+        for k in range(1000 + (index == 0) * 2010):
+            time = edge + k * 1e-9
+            if index and k < 20:
+                value = level - direction * glitches.get(index, 0.0) * math.sin(math.pi * k / 20)
+            else:
+                value = target
+            times.append(time)
+            values.append(value)
+        level = target
+    ends = [(index + 3) * 1e-6 for index in range(len(codes))]
+    edges = [end - lead for end in ends]
+    return times, values, edges, ends
+
+
+def level_code(level):
+    return round((level - VREF) / LSB)
+
+
+def test_clean_ramp_reads_zero():
+    codes = ramp.ramp_codes(112, 120, back=True)
+    times, values, edges, ends = stepped(codes, {})
+    assert ramp.backward_lsb(times, values, VREF, codes, edges, ends) == 0.0
+
+
+def test_worst_glitch_is_picked_in_both_orders_and_both_directions():
+    codes = ramp.ramp_codes(112, 120, back=True)
+    up, down = 3, 12
+    assert codes[up] > codes[up - 1] and codes[down] < codes[down - 1]
+    for first, second in ((1.78, 0.6), (0.6, 1.78)):
+        times, values, edges, ends = stepped(codes, {up: first * LSB, down: second * LSB})
+        assert ramp.backward_lsb(times, values, VREF, codes, edges, ends) == pytest.approx(1.78, rel=1e-3)
+
+
+def test_glitch_with_the_step_is_not_backward():
+    codes = ramp.ramp_codes(112, 120, back=False)
+    times, values, edges, ends = stepped(codes, {4: -2 * LSB})
+    assert ramp.backward_lsb(times, values, VREF, codes, edges, ends) == 0.0
+
+
+def test_one_microsecond_grid_is_refused():
+    codes = ramp.ramp_codes(112, 120, back=False)
+    times, values, edges, ends = stepped(codes, {4: 2 * LSB})
+    coarse = [index for index, time in enumerate(times) if abs(time * 1e6 - round(time * 1e6)) < 1e-6]
+    with pytest.raises(MeasureError):
+        ramp.backward_lsb([times[i] for i in coarse], [values[i] for i in coarse], VREF, codes, edges, ends)
+
+
+def test_edges_for_another_ramp_fail():
+    codes = ramp.ramp_codes(112, 120, back=False)
+    times, values, edges, ends = stepped(codes, {})
+    with pytest.raises(MeasureError):
+        ramp.backward_lsb(times, values, VREF, codes + [121], edges, ends)

@@ -1,9 +1,10 @@
 import math
+import pathlib
 
 import pytest
 
 from measure.common import MeasureError
-from measure.settling import settle_time
+from measure.settling import backward, read_waveform, settle_time
 
 
 def exponential(tau, edge, start, final, stop, points=20001):
@@ -70,3 +71,93 @@ def test_level_check_passes_the_right_level_and_fails_a_wrong_one():
         check_level(0.6, 0.952, 0.0206)
     with pytest.raises(MeasureError):
         check_level(1.0, 0.952, 0.0206)
+
+
+# BACKWARD EXCURSION
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+LSB = 2.75e-3
+
+
+def test_first_circuit_full_scale_step_falls_about_fourteen_lsb():
+    # the first circuit's own step at tt falls from 0.5998 V to 0.5625 V, 5 ns after the edge
+    times, values = read_waveform(CASES / "first_step_up.txt")
+    assert backward(times, values, 3.01e-6, 3.3e-6, 1) / LSB == pytest.approx(13.58, abs=0.05)
+
+
+def test_first_circuit_step_read_as_a_down_step_sees_its_overshoot_only():
+    times, values = read_waveform(CASES / "first_step_up.txt")
+    assert backward(times, values, 3.01e-6, 3.3e-6, -1) / LSB > 200
+
+
+def test_clean_steps_read_zero():
+    times, values = exponential(0.1e-6, 1e-6, 0.6, 1.3, 4e-6, points=4001)
+    assert backward(times, values, 1e-6, 4e-6, 1) == 0.0
+    times, values = exponential(0.1e-6, 1e-6, 1.3, 0.6, 4e-6, points=4001)
+    assert backward(times, values, 1e-6, 4e-6, -1) == 0.0
+
+
+def glitch(depth, sign, start=0.6, final=1.3):
+    """Step at 1 us that first moves depth volts against its direction for 20 ns."""
+    times = [k * 1e-9 for k in range(3001)]
+    values = []
+    for time in times:
+        if time <= 1e-6:
+            values.append(start)
+        elif time < 1.02e-6:
+            values.append(start - sign * depth * math.sin(math.pi * (time - 1e-6) / 20e-9))
+        else:
+            values.append(final + (start - final) * math.exp(-(time - 1.02e-6) / 0.1e-6))
+    return times, values
+
+
+def test_glitch_depth_is_read_in_both_directions():
+    times, values = glitch(2 * LSB, 1)
+    assert backward(times, values, 1e-6, 3e-6, 1) / LSB == pytest.approx(2.0, rel=1e-3)
+    times, values = glitch(3 * LSB, -1, start=1.3, final=0.6)
+    assert backward(times, values, 1e-6, 3e-6, -1) / LSB == pytest.approx(3.0, rel=1e-3)
+
+
+def test_glitch_before_the_edge_is_not_counted():
+    times, values = glitch(2 * LSB, 1)
+    assert backward(times, values, 1.03e-6, 3e-6, 1) == 0.0
+
+
+def test_coarse_grid_is_refused():
+    # the ramp's 1 us grid would read zero for any glitch
+    times = [k * 1e-6 for k in range(5)]
+    values = [0.6, 0.6, 0.9, 0.9, 0.9]
+    with pytest.raises(MeasureError):
+        backward(times, values, 1e-6, 3e-6, 1)
+
+
+def test_missing_file_fails():
+    with pytest.raises(MeasureError):
+        read_waveform(CASES / "no_such_step.txt")
+
+
+def test_garbled_and_empty_files_fail():
+    with pytest.raises(MeasureError):
+        read_waveform(CASES / "step_garbled.txt")
+    with pytest.raises(MeasureError):
+        read_waveform(CASES / "linearity_garbled.txt")
+    with pytest.raises(MeasureError):
+        read_waveform(CASES / "empty.txt")
+
+
+def test_window_outside_the_waveform_fails():
+    times, values = read_waveform(CASES / "first_step_up.txt")
+    with pytest.raises(MeasureError):
+        backward(times, values, 3.01e-6, 4e-6, 1)
+
+
+def test_step_back_must_undo_the_first_step():
+    from measure.settling import check_return
+    times, rising = exponential(0.1e-6, 1e-6, 0.6, 1.3, 4e-6, points=4001)
+    _, falling = exponential(0.1e-6, 4e-6, 1.3, 0.6, 8e-6, points=8001)
+    times_both = times + [4e-6 + k * 1e-9 for k in range(1, 4001)]
+    values_both = rising + falling[4001:]
+    check_return(times_both, values_both, 1e-6, 3.99e-6, 4e-6)
+    frozen = rising + [rising[-1]] * 4000
+    with pytest.raises(MeasureError):
+        check_return(times_both, frozen, 1e-6, 3.99e-6, 4e-6)
