@@ -319,7 +319,8 @@ isum falls and the sinks leave saturation. A clamp in the output amplifier sourc
 proportion to the pair's imbalance (30 times the excess over a 17 uA threshold). The second
 stage carries 180 uA so that it can source the full-scale current. The nulling resistor is one
 2.5 kOhm piece, above 1/gm of the second stage at full scale, with a 9.8 pF MIM capacitor for a
-4 MHz crossover. In the whole-circuit settling bench at tt (schematic,
+4 MHz crossover. The figures of this section are those of the first circuit, before the dump
+buffer. In the whole-circuit settling bench at tt (schematic,
 ``signoff sim signoff/idac.toml settling --corner tt``, -40, 27 and 125 C) the clamp holds isum
 at 0.18 to 0.22 V, vbn moves by 14 to 20 mV, and the output slews at 2.3 to 3.3 V/us.
 
@@ -472,22 +473,20 @@ in benches/crossings.toml:
 
 Where the range leaves the supply free we take 1.62 V, because every stack of the converter
 and the amplifiers hangs from vdd, while the sink stack under isum is set by vref and does not
-see the supply. Figures come from the schematic (``make crossings``, which runs
-``signoff sim benches/crossings.toml v2i_dc v2i_loop tia_dc tia_loop tia_step array_dc
-driver_tran v2i_startup --out build/crossings -j 3``). Each column is named after the row of
-signoff/idac.toml whose bound applies, and a value that misses it is marked. The table below
-is typed by benches/crossings_table.py from the run's spec/values.csv
-(``python3 benches/crossings_table.py build/crossings/spec/values.csv``).
+see the supply. Figures come from the schematic blocks with the extracted array
+(``make crossings``, which runs ``signoff sim benches/crossings.toml v2i_dc v2i_loop tia_dc
+tia_loop tia_step array_dc driver_tran v2i_startup --out build/crossings -j 3``). Each column is
+named after the row of signoff/idac.toml whose bound applies, and a value that misses it is
+marked. The tables below are typed by benches/crossings_table.py from the run's
+spec/values.csv (``python3 benches/crossings_table.py build/crossings/spec/values.csv``).
 
-The converter figures here come after three repairs. The mirror diode's cascode now sits in
-weak inversion at four times the unit width, and its bias diode was widened to centre the
-unit's V_SD between the unit's and the cascode's V_DSsat. The OTA's PMOS cascodes have their
-own bias. At fs, 125 C, 1.62 V the diode unit and its cascode keep 55 and 57 mV, and the
-OTA ceiling keeps 118 mV at fs, -40 C and 146 mV at fs, 125 C. The follower at sf, -40 C,
-1.62 V still has only 23 mV, because the lvt diode's V_SG there is 0.95 V. A wider diode unit
-would lower it, but it would take the V_SD that the cascode needs at fs, 125 C, so that case
-stands as a listed miss. In this run every driver_tran value is missing, because the driver's
-ports were being changed while it ran and the bench did not yet match them.
+The first run of the landed circuit missed three project bounds, all in the converter. The
+mirror diode's cascode had 1.4 mV over V_DSsat at fs, 125 C, 1.62 V, the OTA ceiling was 43 and
+44 mV over the follower gate at fs, 1.62 V, and the follower had 23 mV at sf, -40 C, 1.62 V.
+The in-loop cascodes are now four units wide in weak inversion, the OTA's PMOS cascodes have
+their own bias, and the mirror runs at half the current density with a level shift in the
+diode loop (doc/failures.rst gives the attempts). In the run below every value meets its
+bound.
 
 .. list-table:: Converter operating point
    :header-rows: 1
@@ -505,125 +504,125 @@ ports were being changed while it ran and the bench did not yet match them.
      - v2i_mirror_margin (V), >= 0.05
    * - ss_hot (ss, 1.62 V, 125 C, high)
      - -0.0137
-     - 0.12
-     - 0.382
-     - 0.0884
-     - 0.211
-     - 0.293
-     - 0.0692
-     - 0.0692
-     - 0.271
-     - 0.0696
+     - 0.113
+     - 0.444
+     - 0.0883
+     - 0.212
+     - 0.343
+     - 0.0907
+     - 0.0907
+     - 0.262
+     - 0.091
    * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
      - -0.0115
-     - 0.186
-     - 0.464
-     - 0.0907
-     - 0.184
-     - 0.387
-     - 0.0548
-     - 0.0548
-     - 0.125
-     - 0.0576
+     - 0.0983
+     - 0.541
+     - 0.0905
+     - 0.185
+     - 0.396
+     - 0.085
+     - 0.085
+     - 0.163
+     - 0.0865
    * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
      - -0.0108
-     - 0.186
-     - 0.613
-     - 0.0844
+     - 0.123
+     - 0.668
+     - 0.0843
      - 0.523
-     - 0.554
-     - 0.0667
-     - 0.0667
-     - 0.456
-     - 0.0712
+     - 0.616
+     - 0.0853
+     - 0.0853
+     - 0.43
+     - 0.0901
    * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
-     - -0.0319
-     - -0.0388
-     - 0.119
-     - 0.0589
-     - 0.147
-     - 0.0511
-     - 0.0692
-     - 0.0692
-     - 0.623
-     - 0.0635
+     - -0.0318
+     - -0.0242
+     - 0.167
+     - 0.0582
+     - 0.148
+     - 0.12
+     - 0.0847
+     - 0.0847
+     - 0.587
+     - 0.0795
    * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
      - -0.0137
-     - 0.0911
-     - 0.329
+     - 0.0872
+     - 0.4
      - 0.103
-     - 0.168
-     - 0.245
-     - 0.0608
-     - 0.0608
-     - 0.289
-     - 0.0587
+     - 0.169
+     - 0.313
+     - 0.0857
+     - 0.0857
+     - 0.268
+     - 0.0841
    * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
-     - -0.0279
-     - 0.0725
-     - 0.295
-     - 0.0721
+     - -0.028
+     - 0.0319
+     - 0.343
+     - 0.072
      - 0.196
-     - 0.23
-     - 0.0716
-     - 0.0716
-     - 0.442
-     - 0.0712
+     - 0.29
+     - 0.0877
+     - 0.0877
+     - 0.415
+     - 0.0876
    * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
      - -0.0113
-     - 0.221
-     - 0.52
-     - 0.0785
+     - 0.118
+     - 0.589
+     - 0.0783
      - 0.23
-     - 0.438
-     - 0.0631
-     - 0.0631
-     - 0.106
-     - 0.0687
+     - 0.418
+     - 0.0903
+     - 0.0903
+     - 0.168
+     - 0.0936
    * - sf_cold (sf, 1.62 V, -40 C, typical)
-     - -0.0343
-     - -0.0257
-     - 0.0955
-     - 0.0738
-     - 0.221
-     - **0.0226 (fail)**
-     - 0.0746
-     - 0.0746
-     - 0.668
-     - 0.0699
+     - -0.0341
+     - -0.0166
+     - 0.139
+     - 0.0731
+     - 0.224
+     - 0.0872
+     - 0.0881
+     - 0.0881
+     - 0.634
+     - 0.0838
    * - sf_hot (sf, 1.62 V, 125 C, typical)
      - -0.0134
-     - 0.103
-     - 0.316
-     - 0.0872
-     - 0.253
-     - 0.227
-     - 0.0674
-     - 0.0674
-     - 0.333
-     - 0.0671
+     - 0.0998
+     - 0.379
+     - 0.0871
+     - 0.254
+     - 0.307
+     - 0.0892
+     - 0.0892
+     - 0.295
+     - 0.0893
    * - fs_cold (fs, 1.62 V, -40 C, typical)
      - -0.0261
-     - 0.0648
-     - 0.322
-     - 0.0812
+     - 0.0129
+     - 0.376
+     - 0.0811
      - 0.118
-     - 0.262
-     - 0.0664
-     - 0.0664
-     - 0.391
-     - 0.0651
+     - 0.283
+     - 0.0855
+     - 0.0855
+     - 0.405
+     - 0.0839
    * - fs_hot (fs, 1.62 V, 125 C, typical)
      - -0.0121
-     - 0.261
-     - 0.54
-     - 0.0902
+     - 0.103
+     - 0.616
+     - 0.09
      - 0.146
-     - 0.464
-     - 0.0549
-     - 0.0549
-     - 0.0569
-     - 0.0612
+     - 0.397
+     - 0.0881
+     - 0.0881
+     - 0.167
+     - 0.0892
 
 .. list-table:: Converter loop and start-up
    :header-rows: 1
@@ -634,59 +633,59 @@ ports were being changed while it ran and the bench did not yet match them.
      - v2i_startup (us), <= 5
      - v2i_startup_slow (us), no bound
    * - ss_hot (ss, 1.62 V, 125 C, high)
-     - 78.5
-     - 71.4
-     - 3.34
+     - 78.8
+     - 71.5
+     - 4.17
      - 0
    * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
-     - 75.1
+     - 80
      - 71.6
-     - 2.83
+     - 3.71
      - 0
    * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
-     - 76
-     - 76
-     - 1.73
+     - 76.2
+     - 75.9
+     - 2.25
      - 0
    * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
-     - 79.2
-     - 69
-     - 2.62
+     - 76.6
+     - 69.4
+     - 2.36
      - 0
    * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
-     - 75.4
+     - 76.8
      - 71.1
-     - 3.09
+     - 3.69
      - 0
    * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
-     - 79.2
-     - 74.4
-     - 2.37
+     - 78.6
+     - 74.5
+     - 2.72
      - 0
    * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
-     - 78.3
+     - 81.2
      - 71.5
-     - 3.08
+     - 4.2
      - 0
    * - sf_cold (sf, 1.62 V, -40 C, typical)
-     - 82.6
-     - 70.3
-     - 3.11
+     - 78.6
+     - 71.4
+     - 2.43
      - 0
    * - sf_hot (sf, 1.62 V, 125 C, typical)
-     - 77.2
-     - 71.8
-     - 3.13
+     - 76.7
+     - 71.9
+     - 2.82
      - 0
    * - fs_cold (fs, 1.62 V, -40 C, typical)
-     - 77.8
-     - 72
-     - 2.39
+     - 79.5
+     - 72.1
+     - 3.23
      - 0
    * - fs_hot (fs, 1.62 V, 125 C, typical)
-     - 76.8
+     - 88.3
      - 70.4
-     - 3.07
+     - 4.33
      - 0
 
 .. list-table:: Output amplifier
@@ -699,7 +698,7 @@ ports were being changed while it ran and the bench did not yet match them.
      - tia_second_stage_margin (V), >= 0.05
      - pm_output (deg), >= 50
      - settling (us), <= 2
-     - settling_down (us), no bound
+     - settling_down (us), <= 2
    * - ss_hot (ss, 1.62 V, 125 C, high)
      - 0.0666
      - -0.219
@@ -801,92 +800,68 @@ ports were being changed while it ran and the bench did not yet match them.
    * - ss_hot (ss, 1.62 V, 125 C, high)
      - 0.107
      - 0.164
-     - 0.0622
-     - **missing**
-     - **missing**
+     - 0.065
+     - 1
+     - 1
    * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
      - 0.124
      - 0.125
-     - 0.0588
-     - **missing**
-     - **missing**
+     - 0.0614
+     - 1
+     - 1
    * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
      - 0.103
      - 0.262
-     - 0.0383
-     - **missing**
-     - **missing**
+     - 0.0401
+     - 1
+     - 1
    * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
      - 0.103
      - 0.252
-     - 0.0389
-     - **missing**
-     - **missing**
+     - 0.0407
+     - 1
+     - 1
    * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
      - 0.125
      - 0.109
-     - 0.0597
-     - **missing**
-     - **missing**
+     - 0.0624
+     - 1
+     - 1
    * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
-     - 0.0914
+     - 0.0915
      - 0.297
-     - 0.04
-     - **missing**
-     - **missing**
+     - 0.0418
+     - 1
+     - 1
    * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
      - 0.107
      - 0.177
-     - 0.0613
-     - **missing**
-     - **missing**
+     - 0.064
+     - 1
+     - 1
    * - sf_cold (sf, 1.62 V, -40 C, typical)
      - 0.0968
      - 0.277
-     - 0.0394
-     - **missing**
-     - **missing**
+     - 0.0411
+     - 1
+     - 1
    * - sf_hot (sf, 1.62 V, 125 C, typical)
      - 0.115
      - 0.148
-     - 0.0603
-     - **missing**
-     - **missing**
+     - 0.0631
+     - 1
+     - 1
    * - fs_cold (fs, 1.62 V, -40 C, typical)
-     - 0.0952
+     - 0.0953
      - 0.278
-     - 0.0394
-     - **missing**
-     - **missing**
+     - 0.0411
+     - 1
+     - 1
    * - fs_hot (fs, 1.62 V, 125 C, typical)
      - 0.113
      - 0.149
-     - 0.0603
-     - **missing**
-     - **missing**
+     - 0.063
+     - 1
+     - 1
 
-Values that miss the bound of the row of the same name in signoff/idac.toml:
-
-- v2i_follower_margin at sf_cold: 0.0226 against >= 0.05
-- driver_reset at ss_hot: no value
-- driver_latch at ss_hot: no value
-- driver_reset at ff_hot_1v62: no value
-- driver_latch at ff_hot_1v62: no value
-- driver_reset at ff_cold_1v98: no value
-- driver_latch at ff_cold_1v98: no value
-- driver_reset at ss_rlow_cold: no value
-- driver_latch at ss_rlow_cold: no value
-- driver_reset at ss_rlow_hot: no value
-- driver_latch at ss_rlow_hot: no value
-- driver_reset at ff_rhigh_cold: no value
-- driver_latch at ff_rhigh_cold: no value
-- driver_reset at ff_rhigh_hot: no value
-- driver_latch at ff_rhigh_hot: no value
-- driver_reset at sf_cold: no value
-- driver_latch at sf_cold: no value
-- driver_reset at sf_hot: no value
-- driver_latch at sf_hot: no value
-- driver_reset at fs_cold: no value
-- driver_latch at fs_cold: no value
-- driver_reset at fs_hot: no value
-- driver_latch at fs_hot: no value
+Every value meets the bound of the row of the same name in signoff/idac.toml.

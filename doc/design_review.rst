@@ -199,10 +199,10 @@ A test named here as pending stands in signoff/pending until its part is built.
        5 ns, and the carry ramp fell 1.78 LSB at 127 to 128.
      - Serious
      - The dump side is a node of its own held at vref by idac_dump, so the element's
-       cascode drain does not move when it is switched. The carry ramp now moves backwards
-       by 0.08 LSB at most (ss_cold). The full-scale steps still move backwards, up to 11.4 LSB
-       on the way down at ff_hot, 125 C, because the output amplifier answers late. That
-       part is open.
+       cascode drain does not move when it is switched, and the carry ramp moves backwards by
+       0.08 LSB at most. The full-scale steps still move backwards for about 3 ns, because the
+       output amplifier answers late. Three repairs of that part were tried (doc/failures.rst)
+       and none was kept, so the part is open and listed in signoff/pending.
      - Rows ``ramp_backward`` and ``settling_backward`` (at most 1 LSB, on the raw
        waveform within each step); the first circuit's step in tests/test_settling.py.
    * - R4

@@ -138,13 +138,32 @@ Dump side
   help (2, 4 and 6 pF gave 2.3, 1.4 and 0.9 LSB at tt, the worse of the two steps), but 6 pF
   took pm_output at ff_hot down to 53 degrees, so it was not kept. Slower switch gates
   made the upward step worse, because the longer make-before-break overlap lets the dump
-  node's own step reach isum. The repair belongs in the output amplifier, and
-  ``settling_backward`` stays unmet until then.
+  node's own step reach isum.
+
+  A third attempt fed the dump side forward to the output. The dump current is full scale less
+  the summing-node current, so a copy of the dump follower's current, sunk from out, leaves
+  the output stage a constant load, and on a step it moves within a few nanoseconds. With
+  3 pF on isum and the Miller capacitor at 14.4 pF it brought the backward excursion to 0.52 LSB
+  at most at tt, ss_cold and ff_hot, 125 C, on the extracted array, with pm_output at 56.6
+  degrees. It was not kept. The copy devices, short for speed, load out with their output
+  resistance and change the loop gain with the code, so superposition_lsb went to -0.032 LSB
+  at tt and -0.097 at ff_hot (DNL 0.080 and INL 0.171 LSB there) and zero scale to -2.8 mV.
+  With long mirrors the copy came too late and the excursion went back to 6.0 LSB. These runs
+  used scratch copies of the netlist. ``settling_backward`` stays open in signoff/pending.
 - **A 1 us grid hides a 20 ns excursion.** The ramp decks linearize out to a 1 us grid before
   writing it, so an excursion between samples could not be measured. They now also write the
   simulator's own time steps (ramp_raw.txt, at most 5 ns apart), and measure/ramp.py refuses a
   step window whose samples are more than 10 ns apart.
 - **Carry ramp past its time limit on the extracted array.** With the extracted array the ramp
   bench at tt and ss_cold ran past its 36-minute limit on a loaded machine and was stopped with
-  no result. The ramp figures in doc/design.rst are from the schematic array (``--schematic``).
-  The limit in signoff/idac.toml must be measured again on the extracted array.
+  no result. The extracted array's coupling capacitors tie vbn and vcn to every unit's inner
+  nodes, and the default sparse solver spent 26 times longer factorising the matrix (settling
+  at tt, 27 C, 4 us: 205 s of factorisation against 7.9 s on the schematic array). KLU
+  (``options = "klu"`` in each configuration) gave the same operating point and waveform
+  figures to every printed digit and brought it to 7.0 s. The ramp bench then took about 9
+  minutes a corner with three corners at once.
+- **A node name used twice.** The first cut of the dump feed-forward (above) named its sense diode's
+  node ``sense``, which was already the buffer's own input node behind its loop probe. The
+  diode then fed the dump node, the stability bench's operating point came out with the dump
+  node at 1.51 V and the output loop saturated, and no margin could be read. Renamed, the
+  attempt ran, and it was then dropped for the reason given above.

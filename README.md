@@ -19,7 +19,8 @@ returns the sum through R_fb, a resistor of the same pieces as R_ref.
  lvt follower, R_ref = 25 R_u                                    + 16 ref units  |     R_fb = 11 R_u
                                                                       ^ 19 elements
  code[7:0], clk, rst_n --> idac_decoder (registers on the rising edge) --> 19 x idac_driver
-                                     (latch open while clk is high, switch pair to isum or vdd)
+                                     (latch open while clk is high, switch pair to isum or dump)
+ idac_dump holds the dump node at vref and sinks a copy of the dump current from out
 ```
 
 ## Results
@@ -64,25 +65,35 @@ far.
 ## Tools
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with
-ngspice 45, Icarus Verilog and the SKY130 kit under $PDK_ROOT. `signoff run` ends with its
-verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item
-that failed is listed in signoff/pending.
+ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen, KLayout and the SKY130 kit under
+$PDK_ROOT. No registry serves these in the versions used here, so `.ci/run` checks for each and
+stops with a message naming any that is missing. It installs make, patch, python3 and pip from
+Debian, and pytest and (where the system has none) the klayout Python module from PyPI.
+`signoff run` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every item that failed is listed in signoff/pending.
+
+Every configuration sets ngspice's KLU solver. The extracted array's coupling capacitors made
+the default solver's factorisation 26 times slower, with the same results.
 
 ## Use
 
-    make sim     # linearity bench at tt: DNL, INL, zero scale and gain error
-    make test    # everything CI runs: build, pytest, signoff run on each configuration, pending list
+    make sim        # linearity bench at tt: DNL, INL, zero scale and gain error
+    make layout     # the drawn unit-sink array, build/gds/idac_array.gds
+    make crossings  # each block's shortest bench at the crossing corners (not in CI)
+    make mismatch   # linearity across mismatch: 32 samples at tt, 16 at ss_cold and ff_hot (not in CI)
+    make test       # everything CI runs: build, pytest, signoff run on each configuration, pending list
 
-Both build what they need from source (the array netlist, the generated decks and the decoder
-for Icarus). `.ci/run` installs pytest and calls `make test`.
+Each target builds what it needs from source (the array netlist and layout, the generated decks
+and the decoder for Icarus). `.ci/run` installs what it can and calls `make test`.
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, idac.sp the top level; idac_array.sp is typed out by array.py |
+| layout/ | array.py draws the unit-sink array with klayout.db, plot.py makes doc/array.png |
 | rtl/ | the decoder in SystemVerilog |
-| benches/ | ngspice decks; ramp_full, ramp, linearity and unit_pair are typed out by decks.py |
+| benches/ | ngspice decks (ramp_full, ramp, linearity and unit_pair are typed out by decks.py), the crossing corners and the scripts that type the crossing and mismatch tables |
 | measure/ | INL and DNL, ramp steps, settling and phase margin from the benches' output |
-| signoff/ | idac.toml with the locked limits, and the pending list |
+| signoff/ | idac.toml (the whole DAC) and idac_array.toml (the drawn array) with their locked limits, and the pending list |
 | tests/ | pytest known-answer tests, their cases, the decoder's Icarus self-check and the planted faults |
 
 ## Run time
