@@ -135,6 +135,39 @@ The gain errors spread with a sigma of 0.54% at ss_cold and 0.42% at ff_hot, or 
 at 3σ. The cold figure is above the 1.3% random total of the budget below; a sigma from 16
 samples is uncertain by about a fifth, and 1.6% at 3σ still leaves the ±3% limit with margin.
 
+The runs above are of the schematic array before the converter and dump-side repairs. On the
+extracted array, the 16 samples at tt of the CI run (``signoff run signoff/idac.toml`` by
+``.ci/run`` on a clean clone of commit 7116aa5) met every row. The table is typed by
+benches/mismatch_table.py from that run's spec/values.csv. DNL and INL are the magnitudes that
+the rows judge, so their 3σ is that of the magnitudes about their mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - dnl_mismatch, worst
+     - dnl_mismatch, 3 sigma
+     - inl_mismatch, worst
+     - inl_mismatch, 3 sigma
+     - zero_scale_mismatch, worst
+     - zero_scale_mismatch, 3 sigma
+     - gain_error_mismatch, worst
+     - gain_error_mismatch, 3 sigma
+   * - tt
+     - 16
+     - 0.155
+     - 0.0809
+     - 0.253
+     - 0.124
+     - -2.44
+     - 3.13
+     - -1.01
+     - 1.47
+
+``make mismatch`` (32 samples at tt with seed 7, and 16 each at ss_cold and ff_hot) has not
+been run on the extracted array yet, which signoff/pending lists.
+
 Array layout plan
 -----------------
 

@@ -218,7 +218,18 @@ A test named here as pending stands in signoff/pending until its part is built.
      - Serious
      - idac_dump has its own follower from vdd, and vref reaches only an input gate. Its
        current is counted in the supply row, its loop is shown at codes 0 and 255, and its
-       load step is in both full-scale steps of the settling bench.
+       load step is in both full-scale steps of the settling bench. zero_mv and gain_pct
+       refer to the bench's reference source value, never to the pin, so a load on the pin
+       cannot hide in them.
      - Rows ``supply_current``, ``pm_dump``, ``dump_margin``, ``settling`` and
        ``settling_down``; the linearity bench at tt (DNL, INL, zero scale and gain error
        unchanged).
+   * - R11
+     - A backward-excursion figure taken from the ramp decks' 1 us grid could not see a
+       20 ns excursion, so it could never fail.
+     - Serious
+     - The ramp decks also write the simulator's own time steps, and the settling bench its
+       raw waveform. measure/ramp.py and measure/settling.py take the excursion within each
+       step's window and refuse a window whose samples are more than 10 ns apart.
+     - Rows ``ramp_backward`` and ``settling_backward``; the first circuit's full-scale step
+       (tests/cases/first_step_up.txt) reads 13.6 LSB in tests/test_settling.py.

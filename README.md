@@ -25,42 +25,57 @@ returns the sum through R_fb, a resistor of the same pieces as R_ref.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated with the kit's
-models by `signoff sim signoff/idac.toml BENCH --corner CORNER` on this repository. The model
-and the decoder's flow are not built yet, so they have no figures. signoff/pending lists what
-is not yet met or built. Where a row runs at several temperatures, codes or supply ramps, the
-worst value is given.
+Every figure below comes from the CI run of commit 7116aa5 (`signoff run signoff/idac.toml`,
+called by `.ci/run` on a clean clone), with the kit's models, the schematic blocks and the
+extracted unit-sink array. The model and the decoder's flow are not built yet, so they have no
+figures. signoff/pending lists what is not yet met or built. Where a row runs at several
+temperatures, codes or supply ramps, the worst value is given.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| ramp_full, smallest step of codes 0 to 255 | ≥ 0.5 LSB | 0.993 | tt only | tt only | `ramp_full` |
+| ramp_full, smallest step of codes 0 to 255 | ≥ 0.5 LSB | 0.994 | tt only | tt only | `ramp_full` |
 | ramp, smallest step of codes 112 to 144 and back | ≥ 0.5 LSB | 0.994 | 0.993 | 0.994 | `ramp` |
-| DNL | ≤ 0.5 LSB | 0.013 | 0.011 | 0.016 | `linearity --samples 0` |
-| INL | ≤ 1 LSB | 0.020 | 0.017 | 0.027 | `linearity --samples 0` |
-| zero scale | ±10 mV | -0.20 mV | -0.21 mV | -0.13 mV | `linearity --samples 0` |
-| gain error | ±3% | -0.20% | -0.26% | -0.20% | `linearity --samples 0` |
-| settling, code 0 to 255 | ≤ 2 us | 0.50 us | 0.46 us | 0.56 us | `settling` |
-| phase margin, output loop, codes 0 and 255 | ≥ 50° | 78.6° | 82.6° | 74.5° | `stability` |
-| phase margin, converter loop | ≥ 50° | 77.1° | 78.8° | 75.2° | `stability` |
-| start-up to code 128 settled | ≤ 10 us | 2.96 us | 3.13 us | 2.71 us | `startup` |
-| supply current at 1.8 V, 27 C | ≤ 0.8 mA | 0.473 mA | 0.436 mA | 0.529 mA | `supply` |
-| shift for a 100 mV supply step (stretch) | ≤ 0.5 LSB | 0.045 | 0.053 | 0.038 | `supply_step` |
+| ramp, largest backward excursion within a step | ≤ 1 LSB | 0.026 | 0.055 | 0.029 | `ramp` |
+| DNL | ≤ 0.5 LSB | 0.012 | 0.011 | 0.015 | `linearity` |
+| INL | ≤ 1 LSB | 0.021 | 0.017 | 0.027 | `linearity` |
+| zero scale | ±10 mV | -0.20 mV | -0.21 mV | -0.13 mV | `linearity` |
+| gain error | ±3% | -0.20% | -0.27% | -0.25% | `linearity` |
+| settling, code 0 to 255 | ≤ 2 us | 0.95 us | 1.08 us | 0.84 us | `settling` |
+| settling, code 255 to 0 | ≤ 2 us | 0.44 us | 0.54 us | 0.36 us | `settling` |
+| full-scale steps, backward excursion (unmet, listed) | ≤ 1 LSB | 8.4 | 6.2 | 11.4 | `settling` |
+| phase margin, output loop, codes 0 and 255 | ≥ 50° | 77.7° | 80.9° | 74.3° | `stability` |
+| phase margin, converter loop | ≥ 50° | 77.4° | 78.6° | 76.3° | `stability` |
+| start-up to code 128 settled | ≤ 10 us | 4.22 us | 4.57 us | 3.86 us | `startup` |
+| supply current at 1.8 V, 27 C | ≤ 0.8 mA | 0.512 mA | 0.473 mA | 0.571 mA | `supply` |
+| shift for a 100 mV supply step (stretch) | ≤ 0.5 LSB | 0.047 | 0.042 | 0.039 | `supply_step` |
 
-The mismatch rows run 16 samples. At tt they are judged by `signoff run` in CI; `make
-mismatch` repeats them at ss_cold and ff_hot. Every sample met every row, and the worst of
-each is below (schematic; tt from the CI run, the others from `make mismatch`).
+The carry ramp no longer steps backwards: the dump side of every switch pair is held at vref,
+and the largest backward excursion within any one-code step is 0.055 LSB. A full-scale step
+still moves out the wrong way for about 3 ns, by up to 11.4 LSB, which the project row
+settling_backward holds to 1 LSB and signoff/pending lists (doc/failures.rst gives the three
+attempts).
 
-| Row, across mismatch | Limit | tt | ss_cold | ff_hot |
+The mismatch rows run 16 samples at tt in CI, on the extracted array. Every sample met every
+row. `make mismatch` adds 32 samples at tt and 16 at each extreme corner; the ss_cold and
+ff_hot figures below are from its earlier runs on the schematic array, before the converter and
+dump-side repairs, and it has not been run on the extracted array yet.
+
+| Row, across mismatch | Limit | tt (CI, extracted) | ss_cold (schematic) | ff_hot (schematic) |
 |---|---|---|---|---|
-| DNL | ≤ 0.5 LSB | 0.19 | 0.22 | 0.16 |
-| INL | ≤ 1 LSB | 0.27 | 0.31 | 0.24 |
-| zero scale | ±10 mV | -3.92 mV | -3.97 mV | -3.81 mV |
-| gain error | ±3% | -1.61% | -1.81% | -1.48% |
+| DNL | ≤ 0.5 LSB | 0.15 | 0.22 | 0.16 |
+| INL | ≤ 1 LSB | 0.25 | 0.31 | 0.24 |
+| zero scale | ±10 mV | -2.44 mV | -3.97 mV | -3.81 mV |
+| gain error | ±3% | -1.01% | -1.81% | -1.48% |
+
+The drawn array has its own configuration, signoff/idac_array.toml: zero DRC errors in Magic's
+full rules and the kit's KLayout deck, an LVS match of 542 transistors and 272 rail resistors,
+and array_dnl of 0.004 LSB at worst over the three corners on the extracted array. It is
+27,995 um² (101.8 by 275 um, doc/array.png).
 
 The per-block margin rows of signoff/idac.toml are judged by `signoff run` in CI.
-doc/design.rst gives the unit-sink sizing and the block figures, doc/design_review.rst the
-review findings and the runs that cover them, and doc/failures.rst the design failures met so
-far.
+doc/design.rst gives the unit-sink sizing, the drawn array, the block figures, the crossing
+corners and the mismatch runs, doc/design_review.rst the review findings and the runs that cover
+them, and doc/failures.rst the design failures met so far.
 
 ## Tools
 
@@ -98,13 +113,9 @@ and the decoder for Icarus). `.ci/run` installs what it can and calls `make test
 
 ## Run time
 
-Before the long benches were written, a 20 us slice of ramp_full (22 us simulated, codes 0 to
-20 after reset) took 210.8 s of wall time at tt with the tolerances the decks use. The whole
-ramp_full bench took 1583 s (26.4 min) at tt, while a mismatch run of the linearity bench
-shared the cores, so ramp_full's `minutes` in signoff/idac.toml is 53, twice that. The ramp
-bench took 483 s at tt, 499 s at ss_cold and 545 s at ff_hot with the machine otherwise idle.
-CI runs several decks at once, and in the mismatch runs of the linearity bench, eight decks on
-eight cores, each deck took about twice its time alone, so ramp's `minutes` is 36: twice its
-slowest corner, doubled for that load.
-`make test` from a clean clone, run by `.ci/run` with an empty HOME on this machine's 8 cores,
-took 27.5 minutes and ended in SIGNOFF OPEN, with only the rows of signoff/pending open.
+ramp_full is the long pole. On the extracted array with KLU it took 33.1 minutes at tt while
+other runs shared the machine, so its `minutes` in signoff/idac.toml is 66, twice that. The ramp
+bench took about 9 minutes a corner with three corners at once, and its `minutes` stays 36.
+`.ci/run` on a clean clone of commit 7116aa5, with an empty HOME, on this machine's 8 cores,
+took 40.9 minutes and exited 0: SIGNOFF OPEN for signoff/idac.toml, with only the rows of
+signoff/pending open, and SIGNOFF PASS for signoff/idac_array.toml.
