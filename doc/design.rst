@@ -137,9 +137,11 @@ samples is uncertain by about a fifth, and 1.6% at 3σ still leaves the ±3% lim
 
 The runs above are of the schematic array before the converter and dump-side repairs. On the
 extracted array, the 16 samples at tt of the CI run (``signoff run signoff/idac.toml`` by
-``.ci/run`` on a clean clone of commit 7116aa5) met every row. The table is typed by
-benches/mismatch_table.py from that run's spec/values.csv. DNL and INL are the magnitudes that
-the rows judge, so their 3σ is that of the magnitudes about their mean.
+``.ci/run`` on a clean clone of commit 7116aa5) and the 16 samples at ss_cold of ``make
+mismatch``'s second line (``signoff sim signoff/idac.toml linearity --corner ss_cold --samples
+16 --out build/mismatch/ss_cold``, on the same circuit) met every row. The table is typed by
+benches/mismatch_table.py from the two runs' spec/values.csv. DNL and INL are the magnitudes
+that the rows judge, so their 3σ is that of the magnitudes about their mean.
 
 .. list-table::
    :header-rows: 1
@@ -164,9 +166,19 @@ the rows judge, so their 3σ is that of the magnitudes about their mean.
      - 3.13
      - -1.01
      - 1.47
+   * - ss_cold
+     - 16
+     - 0.183
+     - 0.0939
+     - 0.291
+     - 0.145
+     - -2.48
+     - 3.14
+     - -1.18
+     - 1.59
 
-``make mismatch`` (32 samples at tt with seed 7, and 16 each at ss_cold and ff_hot) has not
-been run on the extracted array yet, which signoff/pending lists.
+The 32 samples at tt with seed 7 and the 16 at ff_hot have not been run on the extracted array
+yet, which signoff/pending lists.
 
 Array layout plan
 -----------------

@@ -56,16 +56,17 @@ settling_backward holds to 1 LSB and signoff/pending lists (doc/failures.rst giv
 attempts).
 
 The mismatch rows run 16 samples at tt in CI, on the extracted array. Every sample met every
-row. `make mismatch` adds 32 samples at tt and 16 at each extreme corner; the ss_cold and
-ff_hot figures below are from its earlier runs on the schematic array, before the converter and
-dump-side repairs, and it has not been run on the extracted array yet.
+row. `make mismatch` adds 32 samples at tt and 16 at each extreme corner. Its ss_cold run was
+made on the extracted array with this circuit (every sample met every row). The ff_hot figures
+below are from its earlier run on the schematic array, before the converter and dump-side
+repairs, and its tt and ff_hot runs have not been made on the extracted array yet.
 
-| Row, across mismatch | Limit | tt (CI, extracted) | ss_cold (schematic) | ff_hot (schematic) |
+| Row, across mismatch | Limit | tt (CI, extracted) | ss_cold (extracted) | ff_hot (schematic) |
 |---|---|---|---|---|
-| DNL | ≤ 0.5 LSB | 0.15 | 0.22 | 0.16 |
-| INL | ≤ 1 LSB | 0.25 | 0.31 | 0.24 |
-| zero scale | ±10 mV | -2.44 mV | -3.97 mV | -3.81 mV |
-| gain error | ±3% | -1.01% | -1.81% | -1.48% |
+| DNL | ≤ 0.5 LSB | 0.15 | 0.18 | 0.16 |
+| INL | ≤ 1 LSB | 0.25 | 0.29 | 0.24 |
+| zero scale | ±10 mV | -2.44 mV | -2.48 mV | -3.81 mV |
+| gain error | ±3% | -1.01% | -1.18% | -1.48% |
 
 The drawn array has its own configuration, signoff/idac_array.toml: zero DRC errors in Magic's
 full rules and the kit's KLayout deck, an LVS match of 542 transistors and 272 rail resistors,
