@@ -6,8 +6,11 @@ class MeasureError(Exception):
     """Input that a measurement cannot use."""
 
 
-def read_columns(path, columns):
-    """Rows of floats from a whitespace table, every row exactly `columns` wide."""
+def read_columns(path, columns, comments=False):
+    """Rows of floats from a whitespace table, every row exactly `columns` wide.
+
+    With comments, lines that start with # are skipped.
+    """
     rows = []
     try:
         handle = open(path)
@@ -16,7 +19,7 @@ def read_columns(path, columns):
     with handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
-            if not fields:
+            if not fields or (comments and fields[0].startswith("#")):
                 continue
             if len(fields) != columns:
                 raise MeasureError(f"{path}:{number}: expected {columns} fields, got {len(fields)}")
@@ -27,6 +30,14 @@ def read_columns(path, columns):
     if not rows:
         raise MeasureError(f"{path}: no data")
     return rows
+
+
+def read_waveform(path):
+    """Times and values of a 'time volts' waveform with # comments, at least two rows."""
+    rows = read_columns(path, 2, comments=True)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no waveform")
+    return [row[0] for row in rows], [row[1] for row in rows]
 
 
 def pick_samples(rows, times, tolerance=1e-9):

@@ -2,9 +2,10 @@
 
 import argparse
 
-from measure.common import MeasureError, in_run_folder, pick_samples, print_figures, read_columns, run
+from measure.common import (MeasureError, in_run_folder, pick_samples, print_figures, read_columns,
+                            read_waveform, run)
 from measure.linearity import ideal_lsb
-from measure.settling import backward, read_waveform
+from measure.settling import backward
 
 
 def ramp_codes(first_code, last_code, back):

@@ -2,7 +2,7 @@
 
 import argparse
 
-from measure.common import MeasureError, in_run_folder, print_figures, read_value, run
+from measure.common import MeasureError, in_run_folder, print_figures, read_value, read_waveform, run
 from measure.linearity import ideal_lsb
 
 # Finer than the shortest excursion seen (about 20 ns), so one that lasts a few
@@ -43,30 +43,6 @@ def settle_time(times, values, edge, band, final=None):
     if v1 == v0:
         return t1 - edge
     return t0 + (limit - v0) * (t1 - t0) / (v1 - v0) - edge
-
-
-def read_waveform(path):
-    """'time volts' rows of a text waveform. Lines starting with # are comments."""
-    try:
-        handle = open(path)
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from error
-    times, values = [], []
-    with handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields or fields[0].startswith("#"):
-                continue
-            if len(fields) != 2:
-                raise MeasureError(f"{path}:{number}: expected 2 fields, got {len(fields)}")
-            try:
-                times.append(float(fields[0]))
-                values.append(float(fields[1]))
-            except ValueError as error:
-                raise MeasureError(f"{path}:{number}: {error}") from error
-    if len(times) < 2:
-        raise MeasureError(f"{path}: no waveform")
-    return times, values
 
 
 def value_at(times, values, time):

@@ -3,8 +3,8 @@ import pathlib
 
 import pytest
 
-from measure.common import MeasureError
-from measure.settling import backward, read_waveform, settle_time
+from measure.common import MeasureError, read_waveform
+from measure.settling import backward, settle_time
 
 
 def exponential(tau, edge, start, final, stop, points=20001):
