@@ -136,12 +136,18 @@ at 3σ. The cold figure is above the 1.3% random total of the budget below; a si
 samples is uncertain by about a fifth, and 1.6% at 3σ still leaves the ±3% limit with margin.
 
 The runs above are of the schematic array before the converter and dump-side repairs. On the
-extracted array, the 16 samples at tt of the CI run (``signoff run signoff/idac.toml`` by
-``.ci/run`` on a clean clone of commit 7116aa5) and the 16 samples at ss_cold of ``make
-mismatch``'s second line (``signoff sim signoff/idac.toml linearity --corner ss_cold --samples
-16 --out build/mismatch/ss_cold``, on the same circuit) met every row. The table is typed by
-benches/mismatch_table.py from the two runs' spec/values.csv. DNL and INL are the magnitudes
-that the rows judge, so their 3σ is that of the magnitudes about their mean.
+extracted array, with the circuit of commit 757c83b, every sample of four runs met every row:
+
+- the 16 samples at tt of the CI run (``signoff run signoff/idac.toml`` by ``.ci/run`` on a
+  clean clone of commit 7116aa5, the same circuit);
+- ``make mismatch``'s 32 samples at tt with seed 7 (``signoff sim signoff/idac.toml linearity
+  --corner tt --samples 32 --seed 7 --out build/mismatch/tt``);
+- its 16 samples at ss_cold and 16 at ff_hot (``--corner ss_cold --samples 16`` and
+  ``--corner ff_hot --samples 16``, with their own --out folders).
+
+The table is typed by benches/mismatch_table.py from the four runs' spec/values.csv. DNL and
+INL are the magnitudes that the rows judge, so their 3σ is that of the magnitudes about their
+mean. Zero scale is in mV and gain error in %.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +162,7 @@ that the rows judge, so their 3σ is that of the magnitudes about their mean.
      - zero_scale_mismatch, 3 sigma
      - gain_error_mismatch, worst
      - gain_error_mismatch, 3 sigma
-   * - tt
+   * - tt, CI seed
      - 16
      - 0.155
      - 0.0809
@@ -166,6 +172,16 @@ that the rows judge, so their 3σ is that of the magnitudes about their mean.
      - 3.13
      - -1.01
      - 1.47
+   * - tt, seed 7
+     - 32
+     - 0.209
+     - 0.108
+     - 0.252
+     - 0.139
+     - 2.21
+     - 3.6
+     - -1.49
+     - 1.68
    * - ss_cold
      - 16
      - 0.183
@@ -176,9 +192,20 @@ that the rows judge, so their 3σ is that of the magnitudes about their mean.
      - 3.14
      - -1.18
      - 1.59
+   * - ff_hot
+     - 16
+     - 0.13
+     - 0.0705
+     - 0.218
+     - 0.106
+     - -2.34
+     - 3.09
+     - -1
+     - 1.37
 
-The 32 samples at tt with seed 7 and the 16 at ff_hot have not been run on the extracted array
-yet, which signoff/pending lists.
+The 32 samples at tt give a 3σ gain spread of 1.68% against the 1.47% of the CI's 16, and
+the largest DNL rises from 0.155 to 0.209 LSB. Both are within what 16 samples let us expect
+of their spread, and every figure keeps at least 0.29 LSB, 7.5 mV and 1.5% from its limit.
 
 Array layout plan
 -----------------

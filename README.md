@@ -55,18 +55,16 @@ still moves out the wrong way for about 3 ns, by up to 11.4 LSB, which the proje
 settling_backward holds to 1 LSB and signoff/pending lists (doc/failures.rst gives the three
 attempts).
 
-The mismatch rows run 16 samples at tt in CI, on the extracted array. Every sample met every
-row. `make mismatch` adds 32 samples at tt and 16 at each extreme corner. Its ss_cold run was
-made on the extracted array with this circuit (every sample met every row). The ff_hot figures
-below are from its earlier run on the schematic array, before the converter and dump-side
-repairs, and its tt and ff_hot runs have not been made on the extracted array yet.
+The mismatch rows run 16 samples at tt in CI, on the extracted array. `make mismatch` adds 32
+samples at tt with another seed and 16 at each extreme corner, all on the extracted array with
+the same circuit. Every sample of every run met every row (doc/design.rst gives the 3σ spreads).
 
-| Row, across mismatch | Limit | tt (CI, extracted) | ss_cold (extracted) | ff_hot (schematic) |
-|---|---|---|---|---|
-| DNL | ≤ 0.5 LSB | 0.15 | 0.18 | 0.16 |
-| INL | ≤ 1 LSB | 0.25 | 0.29 | 0.24 |
-| zero scale | ±10 mV | -2.44 mV | -2.48 mV | -3.81 mV |
-| gain error | ±3% | -1.01% | -1.18% | -1.48% |
+| Row, across mismatch | Limit | tt, CI (16) | tt, seed 7 (32) | ss_cold (16) | ff_hot (16) |
+|---|---|---|---|---|---|
+| DNL | ≤ 0.5 LSB | 0.155 | 0.209 | 0.183 | 0.130 |
+| INL | ≤ 1 LSB | 0.253 | 0.252 | 0.291 | 0.218 |
+| zero scale | ±10 mV | -2.44 mV | 2.21 mV | -2.48 mV | -2.34 mV |
+| gain error | ±3% | -1.01% | -1.49% | -1.18% | -1.00% |
 
 The drawn array has its own configuration, signoff/idac_array.toml: zero DRC errors in Magic's
 full rules and the kit's KLayout deck, an LVS match of 542 transistors and 272 rail resistors,
