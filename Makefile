@@ -3,19 +3,19 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout sim mismatch crossings test pytest signoff pending clean
+.PHONY: all netlists layout sim mismatch crossings test pytest signoff pending datasheet datasheet-samples clean
 
 all: netlists decoder layout
 
 include rtl/decoder.mk
 
 # GENERATED NETLISTS
-netlists: cells/idac_array.sp benches/ramp_full.sp benches/ramp.sp benches/linearity.sp benches/unit_pair.sp
+netlists: cells/idac_array.sp benches/ramp_full.sp benches/ramp.sp benches/linearity.sp benches/model_codes.sp benches/unit_pair.sp
 
 cells/idac_array.sp: cells/array.py
 	$(PYTHON) cells/array.py --output $@
 
-benches/ramp_full.sp benches/ramp.sp benches/linearity.sp benches/unit_pair.sp &: benches/decks.py cells/array.py
+benches/ramp_full.sp benches/ramp.sp benches/linearity.sp benches/model_codes.sp benches/unit_pair.sp &: benches/decks.py cells/array.py
 	$(PYTHON) benches/decks.py
 
 # DRAWN ARRAY
@@ -64,6 +64,20 @@ signoff: all
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# DATASHEET
+# The table of specification rows and the plots of doc/datasheet.rst, from a recorded run of
+# signoff/idac.toml and a model run with mismatch samples, outside CI.
+DATASHEET_RUN ?= build/signoff/idac/spec
+DATASHEET_RUN_NAME ?= the run in $(DATASHEET_RUN)
+DATASHEET_SAMPLES ?= build/datasheet/model_samples/spec
+
+datasheet-samples: all
+	$(SIGNOFF) sim signoff/idac.toml model --corner tt --samples 8 -j 4 --out build/datasheet/model_samples
+
+datasheet:
+	$(PYTHON) doc/datasheet_table.py $(DATASHEET_RUN)/values.csv --run "$(DATASHEET_RUN_NAME)"
+	$(PYTHON) doc/plots.py $(DATASHEET_RUN) $(DATASHEET_SAMPLES)
 
 clean:
 	rm -rf build

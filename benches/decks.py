@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the regular benches: ramp_full.sp, ramp.sp, linearity.sp and unit_pair.sp."""
+"""Types out the regular benches: ramp_full.sp, ramp.sp, linearity.sp, model_codes.sp and unit_pair.sp."""
 
 import importlib.util
 import pathlib
@@ -158,6 +158,26 @@ wrdata linearity.txt v(out)
 .end
 """
 
+# The full-scale step comes first, so its half-way crossing can be timed against the model.
+MODEL_CODES = [0, 255] + list(range(16, 241, 16))
+
+
+def model_codes():
+    codes = MODEL_CODES
+    edges = [1.01 + 3 * index for index in range(len(codes))]
+    return f"""model_codes: whole DAC at the major-carry codes, held 3 us each, against the model
+{GENERATED}{SOURCES.format(options='reltol=1e-5 vntol=1e-7 abstol=1e-13')}{gated_clock(edges)}{code_sources(stepped_codes(codes, 0.5, 3))}{DUT}
+* Code j is applied at 3j+0.5 us, clocked in at 3j+1.01 us and sampled at 3j+4 us.
+* The simulator's own steps are written, so the step from 0 to 255 can be timed.
+.control
+save v(out)
+tran 1u {3 * len(codes) + 1.05}u 0 5n
+wrdata model_codes.txt v(out)
+.endc
+.end
+"""
+
+
 PAIRS = 48
 UNIT_DEVICE = ("sky130_fd_pr__nfet_01v8 w={w_unit} l={l_unit} ad={0.29*w_unit} as={0.29*w_unit} "
                "pd={2*w_unit+0.58} ps={2*w_unit+0.58}")
@@ -205,7 +225,7 @@ def unit_pair():
 
 def main():
     for name, text in (("ramp_full", ramp_full()), ("ramp", ramp()), ("linearity", linearity()),
-                       ("unit_pair", unit_pair())):
+                       ("model_codes", model_codes()), ("unit_pair", unit_pair())):
         (HERE / f"{name}.sp").write_text(text)
 
 

@@ -35,11 +35,13 @@ alter ibias dc = $ibias_value
 alter isink dc = 0
 op
 let offset_mv = 1000*(v(out) - v(vref))
+let out_zero_v = v(out)
 let idd_ua = -1e6*i(vsupply)
 let tail_zero = abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let stage_zero = abs(@m.xdut.xcs.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcs.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let clamp_zero = 1e9*abs(@m.xdut.xclamp.msky130_fd_pr__pfet_01v8[id])
 set offset_mv = $&offset_mv
+set out_zero_v = $&out_zero_v
 set idd_ua = $&idd_ua
 set tail_zero = $&tail_zero
 set stage_zero = $&stage_zero
@@ -50,6 +52,8 @@ alter isink dc = $ifs_value
 op
 let out_fs_v = v(out)
 let rfb_kohm = (v(xdut.fb) - v(isum))/$ifs_value/1000
+* transresistance as the DAC sees it, the change of out over the change of array current
+let rt_kohm = (out_fs_v - $out_zero_v)/$ifs_value/1000
 * Gain error of the amplifier alone, against vref + I*R_fb with the measured R_fb.
 let gain_err_pct = 100*((out_fs_v - v(vref))/($ifs_value*rfb_kohm*1000) - 1)
 let tail_fs = abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -60,6 +64,7 @@ let second_stage_margin_v = ($stage_zero + load_fs - abs($stage_zero - load_fs))
 let clamp_na = ($clamp_zero + clamp_fs + abs($clamp_zero - clamp_fs))/2
 set out_fs_v = $&out_fs_v
 set rfb_kohm = $&rfb_kohm
+set rt_kohm = $&rt_kohm
 set gain_err_pct = $&gain_err_pct
 set tail_margin_v = $&tail_margin_v
 set second_stage_margin_v = $&second_stage_margin_v
@@ -78,6 +83,8 @@ let tia_inl_lsb = vecmax(abs(v(out) - line))/2.75e-3
 * FIGURES
 echo offset_mv = $offset_mv
 echo out_fs_v = $out_fs_v
+echo out_zero_v = $out_zero_v
+echo rt_kohm = $rt_kohm
 echo rfb_kohm = $rfb_kohm
 echo gain_err_pct = $gain_err_pct
 echo tail_margin_v = $tail_margin_v

@@ -43,6 +43,9 @@ let error_up = abs(v(out) - out_high)
 meas tran up_settled when error_up=1.375m cross=last from=1u to=3.99u
 meas tran up_20 when v(out)={out_before + 0.2*(out_high - out_before)} rise=1 from=1u
 meas tran up_80 when v(out)={out_before + 0.8*(out_high - out_before)} rise=1 from=1u
+* settling time constant from the exponential tail, between 10 LSB and 1 LSB of error
+meas tran up_10lsb when error_up=27.5m cross=last from=1u to=3.99u
+meas tran up_1lsb when error_up=2.75m cross=last from=1u to=3.99u
 meas tran isum_low min v(isum) from=1u to=3.99u
 meas tran isum_clamped min v(isum) from=1.05u to=3.99u
 
@@ -55,10 +58,17 @@ meas tran down_settled when error_down=1.375m cross=last from=4u to=6.99u
 let settle_us = (up_settled - 1u)*1e6
 let slew_vus = 0.6*(out_high - out_before)/(up_80 - up_20)/1e6
 let settle_down_us = (down_settled - 4u)*1e6
+let tau_ns = (up_1lsb - up_10lsb)*1e9/ln(10)
+* share of the step that is already there when the slew begins, from the line through the
+* 20% and 80% points taken back to the step's mid-edge at 1.001 us
+let slew_vs = 0.6*(out_high - out_before)/(up_80 - up_20)
+let lead = (0.2*(out_high - out_before) - slew_vs*(up_20 - 1.001u))/(out_high - out_before)
 echo settle_us = $&settle_us
 echo slew_vus = $&slew_vus
 echo min_isum_v = $&isum_low
 echo clamped_isum_v = $&isum_clamped
 echo settle_down_us = $&settle_down_us
+echo tau_ns = $&tau_ns
+echo lead = $&lead
 .endc
 .end

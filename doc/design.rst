@@ -415,6 +415,20 @@ at 0.18 to 0.22 V, vbn moves by 14 to 20 mV, and the output slews at 2.3 to 3.3 
      - 1.74 to 2.96 us
      - ``startup`` at tt, -40 and 125 C, 1 us and 1 ms ramps
 
+Settling is slower on the extracted array, 0.65 to 1.12 us over the corners and temperatures
+against 0.31 to 0.41 us for the schematic array at tt (``signoff sim signoff/idac.toml
+settling --schematic --corner tt`` and the same without ``--schematic`` at the three corners,
+with the circuit as committed). The difference is vbn. The step kicks it down by 17 to 20 mV
+on both, through the capacitance from the falling element nets to the bias lines, while vcn
+falls by some 120 mV.
+On the schematic array vbn then recovers with a time constant near 100 ns and is within
+0.11 mV at 400 ns. On the extracted array it recovers about 2.5 times slower, because its
+gate wiring and coupling add capacitance to the same reference-unit drive, and it overshoots
+by 1.8 mV at 300 ns. With about 2.9 LSB of output for each millivolt of vbn at full scale,
+out stays 3.3 LSB high at 400 ns and reaches 0.5 LSB at about 860 ns at tt, 27 C. A stiffer
+vbn drive would shorten this tail. We keep the present drive, because the worst case leaves
+0.88 us of the 2 us limit.
+
 Drivers and timing
 ------------------
 
@@ -936,4 +950,150 @@ bound.
      - 1
      - 1
 
-Every value meets the bound of the row of the same name in signoff/idac.toml.
+Every value meets the bound of the row of the same name in signoff/idac.toml. The output
+amplifier's tail sink in idac_bias became 20 unit devices after this run (see Real-number
+model). None of these benches carries that tail's current, because tia_dc, tia_loop and
+tia_step feed the amplifier from a stand-in, so the tables were not made again.
+
+Real-number model
+-----------------
+
+model/idac_model.sv instantiates rtl/idac_decoder.sv, so its registers and reset are the
+product's own, and computes
+
+    out(t) = v_zero + R_t · Σ_k on_k(t − t_d) · I_k(s),  I_k(s) = I_k,0 + (I_k,1 − I_k,0) · s,
+
+where s is the share of full scale that the output amplifier carries at the code. The output
+then passes a share ``lead`` of each step at once, and follows the rest to first order with
+the time constant tau, limited by the slew rate. It reads one parameter file of "name value"
+lines, given by ``+parameters=FILE``, and stops with $fatal on a missing, repeated, unknown or
+unreadable parameter.
+
+.. list-table:: Model parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - I_k,0 and I_k,1, the 19 element currents with the output amplifier idle and at full
+       scale (A)
+     - model_currents
+     - 7.995 / 7.999 uA a segment
+     - 7.266 / 7.269 uA
+     - 8.799 / 8.804 uA
+   * - R_t, the measured dout/dI of the output amplifier (kOhm)
+     - tia_dc
+     - 5.490
+     - 6.036
+     - 4.986
+   * - t_d, clock edge to switch (ns)
+     - driver_tran
+     - 0.471
+     - 0.618
+     - 0.399
+   * - slew rate, 20% to 80% (V/us)
+     - tia_step
+     - 2.754
+     - 2.570
+     - 2.744
+   * - tau, from 10 LSB to 1 LSB of error (ns)
+     - tia_step
+     - 35.1
+     - 28.1
+     - 30.0
+   * - lead
+     - tia_step
+     - 0.086
+     - 0.058
+     - 0.067
+
+benches/model_currents.sp holds every element drain at vref less a closed switch's 10 mV, with
+the converter, bias, rail network, dump buffer and output amplifier as in idac_core and the
+extracted array. Copies of the held currents load isum and the dump node, so the output
+amplifier's own current moves the shared return as it does in the DAC. The currents rise by
+0.046% from code 0 to code 255 at tt, which is 0.12 LSB at full scale. R_t is 0.19% below the
+R_fb that tia_dc reads at tt, about 0.5 LSB at code 255, so neither could be left out.
+
+The model bench (``model`` in signoff/idac.toml, measure/model.py) runs those four block decks
+and a whole-circuit transient of its own, benches/model_codes.sp, at the 17 major-carry codes
+(0, then 255, then 16 to 240 by 16), each held 3 us. It writes the corner's parameter file into
+its run folder, runs the model in Icarus on the same stimulus and on a 256-code ramp, and
+prints the model's error against the transistors at the 17 codes, the difference of the
+half-way crossing times of the step from 0 to 255, and the model's DNL and INL. With the
+circuit as committed, ``signoff sim signoff/idac.toml model --corner CORNER`` gave:
+
+.. list-table:: Model against the transistors (extracted array)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - error_lsb, largest of the 17 codes
+     - 0.25 LSB
+     - 0.048
+     - 0.058
+     - 0.042
+   * - halfway_ns, model less transistors
+     - ±20 ns
+     - 3.6
+     - -4.5
+     - 9.8
+   * - dnl_lsb of the model's 256 codes
+     - 0.5 LSB
+     - 0.0041
+     - 0.0040
+     - 0.0040
+   * - inl_lsb of the model's 256 codes
+     - 1 LSB
+     - 0.029
+     - 0.025
+     - 0.034
+
+The half-way bound of 20 ns is 1% of the 2 us settling limit. With slew and settling alone the
+model was 27 ns late at tt, because the output amplifier moves some 60 mV within its first 12
+ns, and at ss_cold it stayed 17 ns late until the bias block's tail sink was made of 20 unit
+devices (doc/failures.rst). The model bench does not run with mismatch samples in CI, because
+its block benches draw other mismatch than the whole circuit's transient.
+
+Decoder bench and flow
+----------------------
+
+The decoder registers code[7:0] on the rising edge of clk into therm[14:0] and bin[3:0], and
+rst_n clears both at once. benches/logic_tb.sv drives the decoder inside the model with the
+ideal parameters of model/ideal.txt (0.6 V, 2.75 mV a code) through every code rising and
+falling, 1000 codes from a fixed seed, and a reset asserted in the middle of a ramp. It checks
+every output against its own reference and the model's settled output against the ideal line
+within half an LSB, 10 ns before each edge, and fails any output that moves away from a
+rising edge or the assertion of reset. benches/logic_reset_tb.sv asserts rst_n with the clock
+idle and the code unknown, and counts the outputs (and the model's output) that are still
+unknown 1 us later. ``make decoder-check`` runs both, as the logic and logic_reset benches do.
+The fault thermometer_edge, which turns each segment on one code late, gives 162 failures.
+
+flow/run.sh takes the decoder through the kit's stock OpenROAD flow on sky130hd with the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd, then times the
+routed design with each corner's Liberty alone and the final parasitics. flow/constraint.sdc
+gives the 1 MHz clock, inputs arriving within a fifth of the period from the chip's own
+registers, and outputs timed against the falling edge, when the driver latches close, with
+2 ns for their setup and 0.5 ns of hold. rst_n is released without regard to the clock, and
+its release is bounded to 10 ns. Both sides carry a 5% derate.
+
+.. list-table:: Decoder flow (``signoff sim signoff/idac.toml flow``)
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - worst setup slack (ns)
+     - 9.33
+     - 9.69
+   * - worst hold slack (ns)
+     - 0.688
+     - 0.226
+
+The setup figure is that of the rst_n release bound, and the worst clocked setup path, an
+output against the falling edge, has 496 ns of slack. Detailed routing ends with no violation,
+with 102 cells in a 60 by 60 um die.

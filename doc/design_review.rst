@@ -65,9 +65,10 @@ A test named here as pending stands in signoff/pending until its part is built.
      - A model that multiplies measured currents by 5.5 kOhm is 24 to 28 LSB off at ss_cold
        and ff_hot.
      - Serious
-     - The model will take element steps in volts through the same array and R_fb at the
-       same corner.
-     - Row ``model_agreement``, pending until the model is built.
+     - The model takes its element currents and R_t from block benches at the same corner,
+       as R6 below describes, so R_fb's corner value and the output amplifier's own error
+       both enter. At tt, R_t is 5.49 kOhm.
+     - Row ``model_agreement`` at every corner.
    * - DR8
      - Converter loop gain and mirror drain mismatch add about 3% of systematic gain error at
        ff_hot.
@@ -114,9 +115,10 @@ A test named here as pending stands in signoff/pending until its part is built.
      - The plan gave the model a half-cycle latency while the circuit moves within about
        10 ns of the registering edge.
      - Serious
-     - The model will take the measured clock-to-switch delay of its corner, and its bench
-       will compare the time of one step's half-way crossing with the transistors.
-     - Pending with the model.
+     - The model takes driver_tran's clock-to-switch delay at its corner as t_d (0.47 ns at
+       tt), and its bench compares the half-way crossing time of the step from 0 to 255 with
+       the transistors.
+     - Row ``model_halfway`` (within 20 ns) at every corner.
    * - Second review, 2
      - The drop along each row's source rail was in no simulation, because the row rails
        were single nets.
@@ -233,3 +235,16 @@ A test named here as pending stands in signoff/pending until its part is built.
        step's window and refuse a window whose samples are more than 10 ns apart.
      - Rows ``ramp_backward`` and ``settling_backward``; the first circuit's full-scale step
        (tests/cases/first_step_up.txt) reads 13.6 LSB in tests/test_settling.py.
+   * - R6
+     - A model that takes its element steps in volts from the whole circuit, and is then
+       compared with the whole circuit at the codes that set those steps, agrees with itself
+       and cannot fail model_agreement.
+     - Serious
+     - The model bench takes the 19 element currents from the converter, bias, rail network
+       and extracted array (benches/model_currents.sp, with the output amplifier and dump
+       buffer carrying the element current at codes 0 and 255), R_t and v_zero from tia_dc
+       (R_t is the measured change of out over the change of array current), t_d from
+       driver_tran, and slew, settling time constant and lead from tia_step. It compares the
+       model with a whole-circuit transient of its own (benches/model_codes.sp).
+     - Rows ``model_agreement``, ``model_halfway``, ``model_dnl`` and ``model_inl`` at every
+       corner; the fault ``sink_length_model`` fails ``model_dnl``.

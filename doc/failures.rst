@@ -167,3 +167,47 @@ Dump side
   diode then fed the dump node, the stability bench's operating point came out with the dump
   node at 1.51 V and the output loop saturated, and no margin could be read. Renamed, the
   attempt ran, and it was then dropped for the reason given above.
+
+Model, decoder bench and flow
+-----------------------------
+
+- **Element currents in the zero-current state.** The first model_currents deck loaded isum
+  and dump with copies of the held element currents and found a fresh operating point for
+  code 0 and then for code 255. The second one fell into the converter's zero-current state
+  (every element near 10 pA, out at vref). The share of full scale is now a swept source,
+  so each point starts from the last.
+- **Half-way crossing 27 ns late.** With slew and settling alone, the model crossed half of the
+  step from 0 to 255 27 ns after the transistors at tt. The output amplifier moves some
+  60 mV within the first 12 ns, ahead of its slew. tia_step now also prints lead, the share
+  of the step already there when the slewing line through the 20% and 80% points is taken
+  back to the step (0.086 at tt), and the model passes that share at once. The difference
+  fell to 5.5 ns.
+- **Model 17 ns late at ss_cold.** With the lead in place the model still crossed half of the
+  full-scale step 17 ns after the transistors at ss_cold, against 5.5 ns at tt. The whole
+  circuit slewed at 3.2 V/us there and tia_step at 2.57 V/us, because the output amplifier's
+  tail came from one W = 17.3 um sink in idac_bias. That device lands in another model bin
+  than the unit, and at ss_cold it gave 10.07 uA where 20 units give 9.1 uA. The sink is now
+  20 unit devices, and the difference is -4.5 to 9.8 ns over the three corners.
+- **Block decks failed after a reset outside sign-off.** tia_step, run by the model bench with
+  a plain ngspice start-up, stopped after ``alterparam`` and ``reset`` with "could not find a
+  valid modelname". The bench now runs every deck with the start-up file that sign-off gives
+  its commands (SPICE_USERINIT_DIR, with ngbehavior=hsa), and fails if it is not set.
+- **Model output stuck after a code change.** The first event-driven output stage woke on the
+  switch vector, before the process that computes the target had run, saw a settled output
+  and slept again. It now waits on the target itself.
+- **Icarus string handling.** A conditional operator between two strings returned an empty
+  string, and an associative array keyed by string was refused, so the parameter reader
+  names its parameters by index with if and case.
+- **Model testbench hang.** The ramp testbench scheduled a code change before the previous
+  clock fall, which is a negative delay in sequential code, and Icarus waited for ever. The
+  code now moves 0.6 us after each edge, once the clock is low.
+- **Flow reports missing.** The ORFS target for the final report does not write 6_final.sdc,
+  which only the finish target copies, so flow/run.sh asks make for both. A clean detailed
+  route leaves its violation report empty, so the report is only required to exist and its
+  count must equal the route metrics'.
+- **Derate read back without its type.** write_sdc folds equal cell and net derates into one
+  ``set_timing_derate -early 0.9500`` line, so flow/run.sh counts such a line for both.
+- **Unconstrained reset input.** check_setup reported rst_n without an input delay. It now has
+  a zero input delay that anchors its 10 ns release bound.
+- **ABC period read from the SDC text.** ORFS finds ABC's clock period by a pattern over the
+  SDC, which would have read the Tcl variable, so config.mk gives ABC_CLOCK_PERIOD_IN_PS.

@@ -40,6 +40,23 @@ def read_waveform(path):
     return [row[0] for row in rows], [row[1] for row in rows]
 
 
+def value_at(times, values, time):
+    """Linear interpolation of the waveform at time, which must lie inside it."""
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{time:g} s lies outside the waveform")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return values[high]
+    share = (time - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
 def pick_samples(rows, times, tolerance=1e-9):
     """Values of a 'time value' table at the given times, each of which must be a row."""
     values = []

@@ -2,7 +2,8 @@
 
 import argparse
 
-from measure.common import MeasureError, in_run_folder, print_figures, read_value, read_waveform, run
+from measure.common import (MeasureError, in_run_folder, print_figures, read_value, read_waveform,
+                            run, value_at)
 from measure.linearity import ideal_lsb
 
 # Finer than the shortest excursion seen (about 20 ns), so one that lasts a few
@@ -43,23 +44,6 @@ def settle_time(times, values, edge, band, final=None):
     if v1 == v0:
         return t1 - edge
     return t0 + (limit - v0) * (t1 - t0) / (v1 - v0) - edge
-
-
-def value_at(times, values, time):
-    """Linear interpolation of the waveform at time, which must lie inside it."""
-    if not times[0] <= time <= times[-1]:
-        raise MeasureError(f"{time:g} s lies outside the waveform")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time:
-            low = middle
-        else:
-            high = middle
-    if times[high] == times[low]:
-        return values[high]
-    share = (time - times[low]) / (times[high] - times[low])
-    return values[low] + share * (values[high] - values[low])
 
 
 def backward(times, values, edge, end, direction):

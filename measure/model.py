@@ -1,0 +1,276 @@
+"""The real-number model against the transistors at one corner.
+
+The model's parameters come from block benches (element currents, output amplifier, driver),
+and it is compared with a separate whole-circuit transient at the major-carry codes.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+from measure.array_currents import BINARY, SEGMENTS
+from measure.common import (MeasureError, print_figures, read_columns, read_waveform, run,
+                            value_at)
+from measure.linearity import endpoint_errors, ideal_lsb, worst
+
+ELEMENTS = SEGMENTS + BINARY
+BLOCK_DECKS = ("model_currents", "tia_dc", "tia_step", "driver_tran")
+CODES_DECK = "model_codes"
+# as in benches/decks.py: code j is clocked in at 3j+1.01 us and sampled at 3j+4 us
+MODEL_CODES = [0, 255] + list(range(16, 241, 16))
+FULL_SCALE_EDGE = 4.01e-6
+MODEL_SOURCES = ("rtl/idac_decoder.sv", "model/idac_model.sv", "benches/model_tb.sv")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+
+
+def sample_times():
+    return [3e-6 * index + 4e-6 for index in range(len(MODEL_CODES))]
+
+
+# DECKS
+
+def compose(deck, header, netlist, root):
+    """A deck run outside signoff: its title, the corner's header and cells, then its body.
+
+    Files included from $ROOT are written in place, with $ROOT resolved, because ngspice
+    does not expand it.
+    """
+    lines = deck.splitlines()
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            included = pathlib.Path(root, match.group(1)).read_text()
+            body.extend(included.replace("$ROOT", str(root)).splitlines())
+        else:
+            body.append(line.replace("$ROOT", str(root)))
+    return "\n".join(body) + "\n"
+
+
+def figures_of(log):
+    """Every 'name = number' line of a log; a name printed twice keeps its last value."""
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return values
+
+
+NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|"
+                           r"Timestep too small|no such command|Undefined parameter|"
+                           r"Unable to open input file|meas.*failed!", re.IGNORECASE)
+
+
+def check_log(name, log):
+    errors = [line.strip() for line in log.splitlines() if NGSPICE_ERROR.search(line)]
+    if errors:
+        raise MeasureError(f"{name}: ngspice error: {errors[0]}")
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    check_log(name, log)
+    return figures_of(log)
+
+
+def need(values, name, deck):
+    if name not in values or not math.isfinite(values[name]):
+        raise MeasureError(f"{deck} printed no {name}")
+    return values[name]
+
+
+# PARAMETERS
+
+def read_current_sweep(path):
+    """Element currents sunk with the output amplifier idle and at full scale, from the
+    first and last rows of the model_currents sweep."""
+    try:
+        lines = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: expected a header and two rows at least")
+    header = lines[0]
+    columns = {}
+    for element in ELEMENTS:
+        name = f"i(v{element})"
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+        columns[element] = header.index(name)
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: expected {len(header)} fields")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    if rows[0][0] != 0.0 or rows[-1][0] != 1.0:
+        raise MeasureError(f"{path}: the sweep must run from 0 to 1")
+    zero = {element: -rows[0][column] for element, column in columns.items()}
+    full = {element: -rows[-1][column] for element, column in columns.items()}
+    for element in ELEMENTS:
+        if not zero[element] > 0 or not full[element] > 0:
+            raise MeasureError(f"{path}: {element} sinks no current")
+    return zero, full
+
+
+def parameters(currents, tia_dc, tia_step, driver):
+    zero, full = currents
+    result = {
+        "v_zero_v": need(tia_dc, "out_zero_v", "tia_dc"),
+        "r_t_ohm": need(tia_dc, "rt_kohm", "tia_dc") * 1e3,
+        "t_d_ns": need(driver, "clk_to_switch_ns", "driver_tran"),
+        "slew_v_per_us": need(tia_step, "slew_vus", "tia_step"),
+        "tau_ns": need(tia_step, "tau_ns", "tia_step"),
+        "lead": need(tia_step, "lead", "tia_step"),
+    }
+    for element in ELEMENTS:
+        result[f"i_zero_{element}_a"] = zero[element]
+    for element in ELEMENTS:
+        result[f"i_full_{element}_a"] = full[element]
+    for name in ("r_t_ohm", "slew_v_per_us", "tau_ns"):
+        if not result[name] > 0:
+            raise MeasureError(f"{name} = {result[name]:.6g} is not positive")
+    return result
+
+
+def write_parameters(path, values, corner):
+    head = (f"# Parameters of model/idac_model.sv at {corner}, written by measure/model.py from\n"
+            "# the block benches model_currents, tia_dc, tia_step and driver_tran of one run.\n")
+    path.write_text(head + "".join(f"{name} {value:.9g}\n" for name, value in values.items()))
+
+
+# MODEL IN ICARUS
+
+def run_model(folder, root, parameter_file):
+    image = folder / "model.vvp"
+    sources = [str(pathlib.Path(root, source)) for source in MODEL_SOURCES]
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_tb", "-o", str(image)]
+                              + sources, capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise MeasureError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()}")
+    (folder / "codes.txt").write_text("".join(f"{code}\n" for code in MODEL_CODES))
+    for name, arguments in (("model_codes", ["+codes=codes.txt", "+waveform=model_wave.txt"]),
+                            ("model_ramp", ["+ramp=model_ramp.txt"])):
+        result = subprocess.run(["vvp", "-n", image.name, f"+parameters={parameter_file.name}"]
+                                + arguments, cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / f"{name}.vvp.log").write_text(log)
+        if result.returncode != 0 or "FATAL" in log or "ERROR" in log:
+            raise MeasureError(f"the model failed in {name}: {log.strip()}")
+
+
+def read_ramp(path):
+    """The model's settled output at every code, each code exactly once."""
+    rows = read_columns(str(path), 2)
+    codes = [row[0] for row in rows]
+    if codes != list(range(256)):
+        raise MeasureError(f"{path}: expected codes 0 to 255 once each, in order")
+    values = [row[1] for row in rows]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: an output that is not a number")
+    return values
+
+
+# COMPARISON
+
+def rising_crossing(times, values, level, after):
+    """First time after `after` at which the waveform rises through level."""
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        if values[index - 1] < level <= values[index]:
+            share = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise MeasureError(f"the waveform never rises through {level:.6g} V after {after:.9g} s")
+
+
+def code_levels(waveform):
+    times, values = waveform
+    return [value_at(times, values, time) for time in sample_times()]
+
+
+def halfway_time(waveform, levels):
+    """Half-way crossing of the step from code 0 to code 255, from its clock edge."""
+    times, values = waveform
+    level = (levels[MODEL_CODES.index(0)] + levels[MODEL_CODES.index(255)]) / 2
+    return rising_crossing(times, values, level, FULL_SCALE_EDGE) - FULL_SCALE_EDGE
+
+
+def compare(model, transistors, ramp, vref):
+    lsb = ideal_lsb(vref)
+    model_levels = code_levels(model)
+    transistor_levels = code_levels(transistors)
+    errors = [(m - t) / lsb for m, t in zip(model_levels, transistor_levels)]
+    largest = max(range(len(errors)), key=lambda index: abs(errors[index]))
+    inl, dnl, _ = endpoint_errors(ramp)
+    return {
+        "error_lsb": abs(errors[largest]),
+        "error_signed_lsb": errors[largest],
+        "error_code": MODEL_CODES[largest],
+        "halfway_ns": (halfway_time(model, model_levels)
+                       - halfway_time(transistors, transistor_levels)) * 1e9,
+        "dnl_lsb": abs(worst(dnl)),
+        "inl_lsb": abs(worst(inl)),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--vref", type=float, default=0.6, help="reference source value, V")
+    arguments = parser.parse_args()
+
+    # SPICE_USERINIT_DIR holds the start-up file that sign-off gives every ngspice run
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SPICE_USERINIT_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not set: {', '.join(missing)}")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    root = pathlib.Path.cwd().resolve()
+
+    # BLOCK BENCHES
+    printed = {}
+    for name in BLOCK_DECKS + (CODES_DECK,):
+        deck = pathlib.Path(root, "benches", f"{name}.sp").read_text()
+        printed[name] = simulate(folder, name, compose(deck, header, netlist, root))
+
+    # PARAMETER FILE
+    values = parameters(read_current_sweep(folder / "currents.txt"), printed["tia_dc"],
+                        printed["tia_step"], printed["driver_tran"])
+    parameter_file = folder / f"idac_model.{os.environ['SIGNOFF_CORNER']}.txt"
+    write_parameters(parameter_file, values, os.environ["SIGNOFF_CORNER"])
+
+    # MODEL AND COMPARISON
+    run_model(folder, root, parameter_file)
+    result = compare(read_waveform(str(folder / "model_wave.txt")),
+                     read_waveform(str(folder / "model_codes.txt")),
+                     read_ramp(folder / "model_ramp.txt"), arguments.vref)
+    result["r_t_kohm"] = values["r_t_ohm"] / 1e3
+    result["t_d_ns"] = values["t_d_ns"]
+    result["slew_vus"] = values["slew_v_per_us"]
+    result["tau_ns"] = values["tau_ns"]
+    result["lead"] = values["lead"]
+    print_figures(result)
+
+
+if __name__ == "__main__":
+    run(main)
