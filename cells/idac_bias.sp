@@ -12,28 +12,8 @@ rwire_vcn ibias vcn sky130_fd_pr__res_generic_m1 w=0.5 l=20
 cw_vcn ibias vss 20f
 
 * OUTPUT AMPLIFIER TAIL
-* 20 unit sinks of the array's own size, so the tail tracks the reference at every corner.
-* One wide device lands in another model bin, and gave 11% more than 20 units at ss_cold.
-xtail_sink0 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink1 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink2 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink3 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink4 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink5 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink6 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink7 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink8 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink9 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink10 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink11 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink12 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink13 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink14 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink15 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink16 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink17 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink18 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xtail_sink19 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* 20 unit currents from the reference, so the tail tracks the converter
+xtail_sink tm vbn vss vss sky130_fd_pr__nfet_01v8 w=17.3 l=10 ad=5.02 as=5.02 pd=35.18 ps=35.18
 xtail_cascode itail vcn tm vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_itail itail vss 30f
 .ends idac_bias

@@ -415,19 +415,19 @@ at 0.18 to 0.22 V, vbn moves by 14 to 20 mV, and the output slews at 2.3 to 3.3 
      - 1.74 to 2.96 us
      - ``startup`` at tt, -40 and 125 C, 1 us and 1 ms ramps
 
-Settling is slower on the extracted array, 0.65 to 1.12 us over the corners and temperatures
-against 0.31 to 0.41 us for the schematic array at tt (``signoff sim signoff/idac.toml
-settling --schematic --corner tt`` and the same without ``--schematic`` at the three corners,
-with the circuit as committed). The difference is vbn. The step kicks it down by 17 to 20 mV
-on both, through the capacitance from the falling element nets to the bias lines, while vcn
-falls by some 120 mV.
+Settling is slower on the extracted array, 0.66 to 1.08 us over the corners and temperatures
+in the CI run of commit 97e7867, against 0.31 to 0.41 us for the schematic array at tt
+(``signoff sim signoff/idac.toml settling --schematic --corner tt``). The difference is vbn,
+which we compared by writing out vbn, vcn and out from the two runs' tt, 27 C decks. The step
+kicks vbn down by 16 mV on the schematic array and 20 mV on the extracted one, through the
+capacitance from the falling element nets to the bias lines, while vcn falls by some 120 mV.
 On the schematic array vbn then recovers with a time constant near 100 ns and is within
-0.11 mV at 400 ns. On the extracted array it recovers about 2.5 times slower, because its
-gate wiring and coupling add capacitance to the same reference-unit drive, and it overshoots
-by 1.8 mV at 300 ns. With about 2.9 LSB of output for each millivolt of vbn at full scale,
-out stays 3.3 LSB high at 400 ns and reaches 0.5 LSB at about 860 ns at tt, 27 C. A stiffer
-vbn drive would shorten this tail. We keep the present drive, because the worst case leaves
-0.88 us of the 2 us limit.
+0.10 mV at 400 ns. On the extracted array it recovers about 2.5 times slower, because its gate
+wiring and coupling add capacitance to the same reference-unit drive, and it overshoots by
+1.8 mV at 300 ns. With about 2.9 LSB of output for each millivolt of vbn at full scale, out
+stays 3.3 LSB high at 400 ns and reaches 0.5 LSB at 0.85 us at tt, 27 C. A stiffer vbn drive
+would shorten this tail. We keep the present drive, because the worst case leaves 0.92 us of
+the 2 us limit.
 
 Drivers and timing
 ------------------
@@ -950,10 +950,7 @@ bound.
      - 1
      - 1
 
-Every value meets the bound of the row of the same name in signoff/idac.toml. The output
-amplifier's tail sink in idac_bias became 20 unit devices after this run (see Real-number
-model). None of these benches carries that tail's current, because tia_dc, tia_loop and
-tia_step feed the amplifier from a stand-in, so the tables were not made again.
+Every value meets the bound of the row of the same name in signoff/idac.toml.
 
 Real-number model
 -----------------
@@ -982,7 +979,7 @@ unreadable parameter.
      - model_currents
      - 7.995 / 7.999 uA a segment
      - 7.266 / 7.269 uA
-     - 8.799 / 8.804 uA
+     - 8.800 / 8.805 uA
    * - R_t, the measured dout/dI of the output amplifier (kOhm)
      - tia_dc
      - 5.490
@@ -1022,7 +1019,8 @@ and a whole-circuit transient of its own, benches/model_codes.sp, at the 17 majo
 its run folder, runs the model in Icarus on the same stimulus and on a 256-code ramp, and
 prints the model's error against the transistors at the 17 codes, the difference of the
 half-way crossing times of the step from 0 to 255, and the model's DNL and INL. With the
-circuit as committed, ``signoff sim signoff/idac.toml model --corner CORNER`` gave:
+circuit as committed, ``signoff sim signoff/idac.toml model --corner CORNER`` gave the figures
+below, and the CI run's are in the README:
 
 .. list-table:: Model against the transistors (extracted array)
    :header-rows: 1
@@ -1034,14 +1032,14 @@ circuit as committed, ``signoff sim signoff/idac.toml model --corner CORNER`` ga
      - ff_hot
    * - error_lsb, largest of the 17 codes
      - 0.25 LSB
-     - 0.048
-     - 0.058
-     - 0.042
+     - 0.053
+     - 0.092
+     - 0.065
    * - halfway_ns, model less transistors
      - ±20 ns
-     - 3.6
-     - -4.5
-     - 9.8
+     - 5.5
+     - 16.9
+     - 2.1
    * - dnl_lsb of the model's 256 codes
      - 0.5 LSB
      - 0.0041
@@ -1055,8 +1053,8 @@ circuit as committed, ``signoff sim signoff/idac.toml model --corner CORNER`` ga
 
 The half-way bound of 20 ns is 1% of the 2 us settling limit. With slew and settling alone the
 model was 27 ns late at tt, because the output amplifier moves some 60 mV within its first 12
-ns, and at ss_cold it stayed 17 ns late until the bias block's tail sink was made of 20 unit
-devices (doc/failures.rst). The model bench does not run with mismatch samples in CI, because
+ns. At ss_cold it is still 17 ns late, because the output amplifier's tail in the whole circuit
+is 11% above the 20 unit currents that tia_step feeds it (doc/failures.rst). The model bench does not run with mismatch samples in CI, because
 its block benches draw other mismatch than the whole circuit's transient.
 
 Decoder bench and flow

@@ -182,12 +182,16 @@ Model, decoder bench and flow
   of the step already there when the slewing line through the 20% and 80% points is taken
   back to the step (0.086 at tt), and the model passes that share at once. The difference
   fell to 5.5 ns.
-- **Model 17 ns late at ss_cold.** With the lead in place the model still crossed half of the
-  full-scale step 17 ns after the transistors at ss_cold, against 5.5 ns at tt. The whole
-  circuit slewed at 3.2 V/us there and tia_step at 2.57 V/us, because the output amplifier's
-  tail came from one W = 17.3 um sink in idac_bias. That device lands in another model bin
-  than the unit, and at ss_cold it gave 10.07 uA where 20 units give 9.1 uA. The sink is now
-  20 unit devices, and the difference is -4.5 to 9.8 ns over the three corners.
+- **Model 17 ns late at ss_cold, tail sink not changed.** With the lead in place the model
+  crosses half of the full-scale step 17 ns after the transistors at ss_cold, against 5.5 ns
+  at tt. The whole circuit slews at 3.2 V/us there and tia_step at 2.57 V/us, because the
+  output amplifier's tail comes from one W = 17.3 um sink in idac_bias. That device lands in
+  another model bin than the unit, and at ss_cold it gives 10.07 uA where 20 units give
+  9.1 uA. A tail of 20 unit devices brought the difference to -4.5 to 9.8 ns over the three
+  corners, but the CI run of that circuit gave a superposition residual of 0.0256 LSB at
+  ss_cold, over its 0.02 LSB bound, because the output amplifier then carries less current
+  there. The wide sink was kept, and model_halfway reads 17 ns at ss_cold against its 20 ns
+  bound.
 - **Block decks failed after a reset outside sign-off.** tia_step, run by the model bench with
   a plain ngspice start-up, stopped after ``alterparam`` and ``reset`` with "could not find a
   valid modelname". The bench now runs every deck with the start-up file that sign-off gives
