@@ -86,7 +86,7 @@ def transfer(pyplot, ramps, output):
 
 
 def linearity(pyplot, ramps, samples, sample_corner, output):
-    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 5), dpi=80, sharex=True)
     for index, ramp in enumerate(samples):
         inl, dnl, _ = endpoint_errors(ramp)
         label = f"{len(samples)} mismatch samples at {sample_corner}" if index == 0 else None

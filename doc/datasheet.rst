@@ -1,0 +1,201 @@
+doortrim-idac datasheet
+=======================
+
+doortrim-idac is an 8-bit segmented current-steering DAC with a transimpedance output, on
+SKY130. It sets the reference of a buck or LDO rail during dynamic voltage scaling. The output
+is 0.6 V at code 0 and rises 2.75 mV a code to 1.30 V at code 255, from a supply of 1.62 to
+1.98 V and from -40 to 125 C, with no trim. A code is registered on the rising edge of a 1 MHz
+clock and reaches the output within 2 us.
+
+The gain is set by ratios only. A converter forces vref across R_ref and mirrors that current
+down to 16 reference units, which set the gate of 255 matched unit sinks. The decoder steers 15
+segments of 16 units and 4 binary elements into the summing node, and the output amplifier
+returns the sum through R_fb, a resistor of the same pieces as R_ref::
+
+               vref 0.6 V
+      +-----------+----------------------------------------------+
+      v                                                          v (+)
+    idac_v2i --48 uA--> 6:1 mirror --8 uA--> idac_bias --vbn,vcn--> idac_array --isum--> idac_tia --> out
+                                                                    255 unit sinks        R_fb
+    code[7:0], clk, rst_n --> idac_decoder --> 19 x idac_driver (switch pair to isum or dump)
+                                               idac_dump holds the dump side at vref
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground, the star of the array rails and the other blocks' returns
+   * - vref
+     - input
+     - 0.6 V reference. It sets both the unit current and the zero-scale output, and the DAC
+       draws no DC current from it.
+   * - clk
+     - input
+     - 1 MHz clock. The code is registered on the rising edge, and the switch drivers follow
+       while the clock is high.
+   * - rst_n
+     - input
+     - asynchronous reset, active low. It clears the decoder and steers every element to the
+       dump side, so the output goes to the zero-scale level.
+   * - code[7:0]
+     - input
+     - output code, most significant bit code7
+   * - out
+     - output
+     - 0.6 V + code · 2.75 mV, for a load of up to 2 pF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - supply vdd (V)
+     - 1.62
+     - 1.8
+     - 1.98
+   * - temperature (C)
+     - -40
+     - 27
+     - 125
+   * - vref (V), from a source of up to 100 Ohm
+     -
+     - 0.6
+     -
+   * - clock (MHz)
+     -
+     - 1
+     -
+   * - load on out (pF)
+     -
+     -
+     - 2
+
+The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
+high) and ff_hot (ff, 1.98 V, 125 C, low). Rows that are cheap to run also reach -40 and 125 C
+at every corner, and each block's shortest bench was run once at the crossings of process,
+passives, supply and temperature (doc/design.rst, Crossings).
+
+Characteristics
+---------------
+
+The table gives every row of the specification, from the CI run of commit b0f86bd. Minimum and
+maximum are taken over the three corners and every temperature, supply or code that the row
+reaches, and typical is the value at tt and 27 C. A mismatch row gives the worst of its samples.
+The analog figures come from the kit's transistor models with the schematic blocks and the
+extracted unit-sink array. The model row compares the real-number model with a separate whole-
+circuit transient, the logic rows come from the RTL in Icarus, and the flow rows from the
+decoder routed through the sky130hd OpenROAD flow.
+
+.. include:: datasheet_rows.rst
+
+Notes on the table:
+
+- The full-scale steps move out against their direction for about 3 ns, by up to
+  11.4 LSB at ff_hot, 125 C. The project holds this to 1 LSB, and the row is open
+  (doc/failures.rst, Dump side). One-code steps, such as the midscale carry, move backwards by
+  at most 0.055 LSB.
+- Noise was not simulated.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - From
+   * - clock edge to switch, t_d (ns)
+     - 0.471
+     - 0.618
+     - 0.399
+     - driver_tran
+   * - slew rate of out, 20% to 80% (V/us)
+     - 2.75
+     - 2.57
+     - 2.74
+     - tia_step
+   * - settling, 0 to 255 (us)
+     - 0.95
+     - 1.08
+     - 0.84
+     - settling
+   * - settling, 255 to 0 (us)
+     - 0.44
+     - 0.54
+     - 0.36
+     - settling
+
+Settling is timed from the clock edge that registers the code to the last crossing of a
+0.5 LSB band. The worst of -40, 27 and 125 C is given for the step up, and of -40 and 125 C
+for the step down. The figures come from the CI run of commit b0f86bd. rst_n is released
+without regard to clk, and a release next to an edge can delay the first code by one cycle.
+
+Supply current and area
+-----------------------
+
+The supply current is 0.47 to 0.57 mA at 1.8 V and 27 C over the three process corners, taken
+at codes 0 and 255, in the CI run of commit b0f86bd. The output amplifier's class-A second
+stage takes about 180 uA of it.
+
+Only the unit-sink array is drawn: 101.8 by 275 um, 27,995 um². The devices of the other
+blocks (converter, bias, output amplifier, dump buffer and 19 drivers) add up to about
+50,700 um² of gate, resistor and capacitor area, mostly the converter's mirror, and we estimate
+them at 76,000 um² once drawn. The decoder routes in a core of 49 by 49 um. The DAC should
+therefore take about 0.11 mm².
+
+Curves
+------
+
+The curves below are drawn by doc/plots.py from the recorded runs named in each caption.
+
+.. figure:: transfer_model.png
+
+   Transfer function of the real-number model at the three corners, from the parameters that
+   the model bench wrote in the CI run of commit b0f86bd.
+
+.. figure:: linearity_model.png
+
+   DNL and endpoint INL of all 256 codes from the model, at the three corners (the CI run of
+   commit b0f86bd) and for 8 mismatch samples at tt (``signoff sim signoff/idac.toml model
+   --corner tt --samples 8 --out build/datasheet/model_samples``). The samples draw mismatch in
+   the model's block benches, including the extracted array.
+
+.. figure:: settling_extracted.png
+
+   Full-scale steps up and down into 2 pF on transistors with the extracted array, settling
+   bench at each corner's own temperature (the CI run of commit b0f86bd).
+
+.. figure:: array.png
+
+   The drawn unit-sink array (layout/plot.py).
+
+Model
+-----
+
+model/idac_model.sv is the real-number model for the chip's simulations. It contains the
+product's decoder, so its registers and reset are those of the RTL, and it reads one parameter
+file given by ``+parameters=FILE``. The files model/idac_model.CORNER.txt hold the parameters
+of each corner as the model bench wrote them in the CI run of commit b0f86bd, and
+model/ideal.txt the ideal ones. At the 17
+major-carry codes the model agrees with the transistors within 0.092 LSB, and its step
+crosses half way within 17 ns of theirs. doc/design.rst gives its equation and the
+bench that makes each parameter.

@@ -20,15 +20,15 @@ returns the sum through R_fb, a resistor of the same pieces as R_ref.
                                                                       ^ 19 elements
  code[7:0], clk, rst_n --> idac_decoder (registers on the rising edge) --> 19 x idac_driver
                                      (latch open while clk is high, switch pair to isum or dump)
- idac_dump holds the dump node at vref and sinks a copy of the dump current from out
+ idac_dump holds the dump node at vref
 ```
 
 ## Results
 
-Every figure below comes from the CI run of commit 7116aa5 (`signoff run signoff/idac.toml`,
+Every figure below comes from the CI run of commit b0f86bd (`signoff run signoff/idac.toml`,
 called by `.ci/run` on a clean clone), with the kit's models, the schematic blocks and the
-extracted unit-sink array. The model and the decoder's flow are not built yet, so they have no
-figures. signoff/pending lists what is not yet met or built. Where a row runs at several
+extracted unit-sink array, the real-number model in Icarus, and the decoder through the
+sky130hd OpenROAD flow. signoff/pending lists what is not yet met. Where a row runs at several
 temperatures, codes or supply ramps, the worst value is given.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -43,17 +43,33 @@ temperatures, codes or supply ramps, the worst value is given.
 | settling, code 0 to 255 | ≤ 2 us | 0.95 us | 1.08 us | 0.84 us | `settling` |
 | settling, code 255 to 0 | ≤ 2 us | 0.44 us | 0.54 us | 0.36 us | `settling` |
 | full-scale steps, backward excursion (unmet, listed) | ≤ 1 LSB | 8.4 | 6.2 | 11.4 | `settling` |
-| phase margin, output loop, codes 0 and 255 | ≥ 50° | 77.7° | 80.9° | 74.3° | `stability` |
+| phase margin, output loop, codes 0 and 255 | ≥ 50° | 77.6° | 80.9° | 74.3° | `stability` |
 | phase margin, converter loop | ≥ 50° | 77.4° | 78.6° | 76.3° | `stability` |
 | start-up to code 128 settled | ≤ 10 us | 4.22 us | 4.57 us | 3.86 us | `startup` |
 | supply current at 1.8 V, 27 C | ≤ 0.8 mA | 0.512 mA | 0.473 mA | 0.571 mA | `supply` |
 | shift for a 100 mV supply step (stretch) | ≤ 0.5 LSB | 0.047 | 0.042 | 0.039 | `supply_step` |
+| model against transistors, 17 major-carry codes | ≤ 0.25 LSB | 0.053 | 0.092 | 0.065 | `model` |
+| model less transistors, half-way crossing of 0 to 255 | ±20 ns | 5.5 ns | 16.9 ns | 2.1 ns | `model` |
+| model DNL, all 256 codes | ≤ 0.5 LSB | 0.0041 | 0.0040 | 0.0040 | `model` |
+| model INL, all 256 codes | ≤ 1 LSB | 0.029 | 0.025 | 0.034 | `model` |
 
-The carry ramp no longer steps backwards: the dump side of every switch pair is held at vref,
+| Logic row | Limit | Figure | Bench |
+|---|---|---|---|
+| failed checks of the decoder testbench around the model | 0 | 0 | `logic` |
+| decoder and model outputs unknown after reset | 0 | 0 | `logic_reset` |
+| setup slack, slow / fast Liberty, 5% derate | ≥ 0 | 9.33 / 9.69 ns | `flow` |
+| hold slack, slow / fast Liberty, 5% derate | ≥ 0 | 0.688 / 0.226 ns | `flow` |
+| detailed-route violations | 0 | 0 | `flow` |
+
+The carry ramp does not step backwards: the dump side of every switch pair is held at vref,
 and the largest backward excursion within any one-code step is 0.055 LSB. A full-scale step
 still moves out the wrong way for about 3 ns, by up to 11.4 LSB, which the project row
 settling_backward holds to 1 LSB and signoff/pending lists (doc/failures.rst gives the three
-attempts).
+attempts). The model's half-way crossing at ss_cold is 16.9 ns late, within its 20 ns bound,
+because the output amplifier's tail there is 11% above what its step bench feeds it
+(doc/failures.rst). The four planted faults (sink_length on the transistors' DNL and again on
+the model's, miller_cap, and thermometer_edge) are caught, and cascode_via is caught by LVS in
+signoff/idac_array.toml.
 
 The mismatch rows run 16 samples at tt in CI, on the extracted array. `make mismatch` adds 32
 samples at tt with another seed and 16 at each extreme corner, all on the extracted array with
@@ -72,15 +88,16 @@ and array_dnl of 0.004 LSB at worst over the three corners on the extracted arra
 27,995 um² (101.8 by 275 um, doc/array.png).
 
 The per-block margin rows of signoff/idac.toml are judged by `signoff run` in CI.
-doc/design.rst gives the unit-sink sizing, the drawn array, the block figures, the crossing
-corners and the mismatch runs, doc/design_review.rst the review findings and the runs that cover
-them, and doc/failures.rst the design failures met so far.
+doc/datasheet.rst is the IP's datasheet. doc/design.rst gives the unit-sink sizing, the drawn
+array, the block figures, the crossing corners, the mismatch runs, the model and the decoder's
+flow, doc/design_review.rst the review findings and the runs that cover them, and
+doc/failures.rst the design failures met so far.
 
 ## Tools
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with
-ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen, KLayout and the SKY130 kit under
-$PDK_ROOT. No registry serves these in the versions used here, so `.ci/run` checks for each and
+ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen, KLayout, OpenROAD, Yosys, the
+OpenROAD flow scripts under $FLOW_HOME and the SKY130 kit under $PDK_ROOT. No registry serves these in the versions used here, so `.ci/run` checks for each and
 stops with a message naming any that is missing. It installs make, patch, python3 and pip from
 Debian, and pytest and (where the system has none) the klayout Python module from PyPI.
 `signoff run` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
@@ -95,26 +112,35 @@ the default solver's factorisation 26 times slower, with the same results.
     make layout     # the drawn unit-sink array, build/gds/idac_array.gds
     make crossings  # each block's shortest bench at the crossing corners (not in CI)
     make mismatch   # linearity across mismatch: 32 samples at tt, 16 at ss_cold and ff_hot (not in CI)
+    make datasheet-samples  # the model bench with 8 mismatch samples at tt, for the datasheet (not in CI)
+    make datasheet  # doc/datasheet_rows.rst and the datasheet's plots from a recorded run (not in CI)
     make test       # everything CI runs: build, pytest, signoff run on each configuration, pending list
 
 Each target builds what it needs from source (the array netlist and layout, the generated decks
-and the decoder for Icarus). `.ci/run` installs what it can and calls `make test`.
+and the decoder for Icarus). `.ci/run` installs what it can and calls `make test`. doc/plots.py
+installs matplotlib with pip where it runs.
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, idac.sp the top level; idac_array.sp is typed out by array.py |
 | layout/ | array.py draws the unit-sink array with klayout.db, plot.py makes doc/array.png |
 | rtl/ | the decoder in SystemVerilog |
-| benches/ | ngspice decks (ramp_full, ramp, linearity and unit_pair are typed out by decks.py), the crossing corners and the scripts that type the crossing and mismatch tables |
-| measure/ | INL and DNL, ramp steps, settling and phase margin from the benches' output |
+| model/ | the real-number model, its ideal parameters and the parameters of each corner from the CI run named in the datasheet |
+| flow/ | the decoder through the OpenROAD flow on sky130hd: run.sh, its configuration, SDC and timing script |
+| benches/ | ngspice decks (ramp_full, ramp, linearity, model_codes and unit_pair are typed out by decks.py), the testbenches of the model and the decoder, the crossing corners and the scripts that type the crossing and mismatch tables |
+| measure/ | INL and DNL, ramp steps, settling and phase margin from the benches' output, and the model and logic benches |
+| doc/ | design notes, datasheet (its table typed by datasheet_table.py, its plots drawn by plots.py), review findings, failures and plots |
 | signoff/ | idac.toml (the whole DAC) and idac_array.toml (the drawn array) with their locked limits, and the pending list |
-| tests/ | pytest known-answer tests, their cases, the decoder's Icarus self-check and the planted faults |
+| tests/ | pytest known-answer tests, their cases and the planted faults |
 
 ## Run time
 
 ramp_full is the long pole. On the extracted array with KLU it took 33.1 minutes at tt while
 other runs shared the machine, so its `minutes` in signoff/idac.toml is 66, twice that. The ramp
-bench took about 9 minutes a corner with three corners at once, and its `minutes` stays 36.
-`.ci/run` on a clean clone of commit 7116aa5, with an empty HOME, on this machine's 8 cores,
-took 40.9 minutes and exited 0: SIGNOFF OPEN for signoff/idac.toml, with only the rows of
-signoff/pending open, and SIGNOFF PASS for signoff/idac_array.toml.
+bench took about 9 minutes a corner with three corners at once, and its `minutes` stays 36. The
+model bench took 5.7 to 6.0 minutes a corner in CI, most of it in its whole-circuit transient,
+and the decoder's flow about one minute.
+`.ci/run` on a clean clone of commit b0f86bd, with an empty HOME, on this machine's 8 cores,
+took 54.3 minutes (3258 s) and exited 0, while a 3-process model run with mismatch samples
+shared the machine for its first half hour. It gave SIGNOFF OPEN for signoff/idac.toml, with
+only the row of signoff/pending open, and SIGNOFF PASS for signoff/idac_array.toml.
