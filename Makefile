@@ -10,13 +10,14 @@ all: netlists decoder layout
 include rtl/decoder.mk
 
 # GENERATED NETLISTS
-netlists: cells/idac_array.sp benches/ramp_full.sp benches/ramp.sp benches/linearity.sp benches/model_codes.sp benches/unit_pair.sp
+DAC_DECKS := $(addprefix benches/dac/,ramp_full.sp ramp.sp linearity.sp model_codes.sp)
+netlists: cells/idac_array.sp $(DAC_DECKS) benches/blocks/unit_pair.sp
 
 cells/idac_array.sp: cells/array.py
 	$(PYTHON) cells/array.py --output $@
 
-benches/ramp_full.sp benches/ramp.sp benches/linearity.sp benches/model_codes.sp benches/unit_pair.sp &: benches/decks.py cells/array.py
-	$(PYTHON) benches/decks.py
+$(DAC_DECKS) benches/blocks/unit_pair.sp &: benches/dac/decks.py cells/array.py
+	$(PYTHON) benches/dac/decks.py
 
 # DRAWN ARRAY
 layout: build/gds/idac_array.gds
@@ -37,15 +38,15 @@ mismatch: all
 	$(SIGNOFF) sim signoff/idac.toml linearity --corner ff_hot --samples 16 --out build/mismatch/ff_hot
 
 # CROSSINGS
-# Each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI.
+# Each block's shortest bench at the crossing corners of benches/blocks/crossings.toml, outside CI.
 # The table goes to build/crossings/table.rst for the section Crossings of doc/design.rst.
 CROSSING_BENCHES := v2i_dc v2i_loop tia_dc tia_loop tia_step array_dc driver_tran v2i_startup
 
 # The table is typed even when a run fails, so its failures are listed, and the target then fails.
 crossings: all
 	@status=0; \
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --out build/crossings -j 3 || status=1; \
-	$(PYTHON) benches/crossings_table.py build/crossings/spec/values.csv > build/crossings/table.rst || status=1; \
+	$(SIGNOFF) sim benches/blocks/crossings.toml $(CROSSING_BENCHES) --out build/crossings -j 3 || status=1; \
+	$(PYTHON) benches/blocks/crossings_table.py build/crossings/spec/values.csv > build/crossings/table.rst || status=1; \
 	exit $$status
 
 # EVERYTHING CI RUNS

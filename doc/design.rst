@@ -145,7 +145,7 @@ extracted array, with the circuit of commit 757c83b, every sample of four runs m
 - its 16 samples at ss_cold and 16 at ff_hot (``--corner ss_cold --samples 16`` and
   ``--corner ff_hot --samples 16``, with their own --out folders).
 
-The table is typed by benches/mismatch_table.py from the four runs' spec/values.csv. DNL and
+The table is typed by benches/dac/mismatch_table.py from the four runs' spec/values.csv. DNL and
 INL are the magnitudes that the rows judge, so their 3σ is that of the magnitudes about their
 mean. Zero scale is in mV and gain error in %.
 
@@ -481,10 +481,10 @@ dump side was already drawn from vdd by the first circuit.
      - 0 (the model has no gate current)
      - same run
 
-The loop-gain bench (benches/dump_loop.sp) breaks the loop at the inverting input with Tian's
+The loop-gain bench (benches/blocks/dump_loop.sp) breaks the loop at the inverting input with Tian's
 probe and runs on the whole core with the latches open, so its load is the real array and
 drivers at codes 0 (all 255 units on the dump side) and 255 (none). measure/loopgain.py reads
-the margin. The DC bench (benches/dump_dc.sp) prints the margin of the tail, pair, second
+the margin. The DC bench (benches/blocks/dump_dc.sp) prints the margin of the tail, pair, second
 stage, sink and follower at both codes.
 
 The backward excursion of out is measured on the simulator's own time steps within each step's
@@ -550,7 +550,7 @@ Crossings
 
 The locked corners pair slow with cold and fast with hot. We also run each block's shortest
 bench once at the crossings of the specification's ranges, outside CI, with their own corners
-in benches/crossings.toml:
+in benches/blocks/crossings.toml:
 
 - ss at 125 C and 1.62 V with high passives, ff at 125 C and 1.62 V with low passives, ff at
   -40 C and 1.98 V with low passives;
@@ -560,11 +560,11 @@ in benches/crossings.toml:
 Where the range leaves the supply free we take 1.62 V, because every stack of the converter
 and the amplifiers hangs from vdd, while the sink stack under isum is set by vref and does not
 see the supply. Figures come from the schematic blocks with the extracted array
-(``make crossings``, which runs ``signoff sim benches/crossings.toml v2i_dc v2i_loop tia_dc
+(``make crossings``, which runs ``signoff sim benches/blocks/crossings.toml v2i_dc v2i_loop tia_dc
 tia_loop tia_step array_dc driver_tran v2i_startup --out build/crossings -j 3``). Each column is
 named after the row of signoff/idac.toml whose bound applies, and a value that misses it is
-marked. The tables below are typed by benches/crossings_table.py from the run's
-spec/values.csv (``python3 benches/crossings_table.py build/crossings/spec/values.csv``).
+marked. The tables below are typed by benches/blocks/crossings_table.py from the run's
+spec/values.csv (``python3 benches/blocks/crossings_table.py build/crossings/spec/values.csv``).
 
 The first run of the landed circuit missed three project bounds, all in the converter. The
 mirror diode's cascode had 1.4 mV over V_DSsat at fs, 125 C, 1.62 V, the OTA ceiling was 43 and
@@ -1006,7 +1006,7 @@ unreadable parameter.
      - 0.058
      - 0.067
 
-benches/model_currents.sp holds every element drain at vref less a closed switch's 10 mV, with
+benches/blocks/model_currents.sp holds every element drain at vref less a closed switch's 10 mV, with
 the converter, bias, rail network, dump buffer and output amplifier as in idac_core and the
 extracted array. Copies of the held currents load isum and the dump node, so the output
 amplifier's own current moves the shared return as it does in the DAC. The currents rise by
@@ -1014,7 +1014,7 @@ amplifier's own current moves the shared return as it does in the DAC. The curre
 R_fb that tia_dc reads at tt, about 0.5 LSB at code 255, so neither could be left out.
 
 The model bench (``model`` in signoff/idac.toml, measure/model.py) runs those four block decks
-and a whole-circuit transient of its own, benches/model_codes.sp, at the 17 major-carry codes
+and a whole-circuit transient of its own, benches/dac/model_codes.sp, at the 17 major-carry codes
 (0, then 255, then 16 to 240 by 16), each held 3 us. It writes the corner's parameter file into
 its run folder, runs the model in Icarus on the same stimulus and on a 256-code ramp, and
 prints the model's error against the transistors at the 17 codes, the difference of the
@@ -1061,12 +1061,12 @@ Decoder bench and flow
 ----------------------
 
 The decoder registers code[7:0] on the rising edge of clk into therm[14:0] and bin[3:0], and
-rst_n clears both at once. benches/logic_tb.sv drives the decoder inside the model with the
+rst_n clears both at once. benches/logic/logic_tb.sv drives the decoder inside the model with the
 ideal parameters of model/ideal.txt (0.6 V, 2.75 mV a code) through every code rising and
 falling, 1000 codes from a fixed seed, and a reset asserted in the middle of a ramp. It checks
 every output against its own reference and the model's settled output against the ideal line
 within half an LSB, 10 ns before each edge, and fails any output that moves away from a
-rising edge or the assertion of reset. benches/logic_reset_tb.sv asserts rst_n with the clock
+rising edge or the assertion of reset. benches/logic/logic_reset_tb.sv asserts rst_n with the clock
 idle and the code unknown, and counts the outputs (and the model's output) that are still
 unknown 1 us later. ``make decoder-check`` runs both, as the logic and logic_reset benches do.
 The fault thermometer_edge, which turns each segment on one code late, gives 162 failures.

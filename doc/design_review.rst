@@ -241,10 +241,10 @@ A test named here as pending stands in signoff/pending until its part is built.
        and cannot fail model_agreement.
      - Serious
      - The model bench takes the 19 element currents from the converter, bias, rail network
-       and extracted array (benches/model_currents.sp, with the output amplifier and dump
+       and extracted array (benches/blocks/model_currents.sp, with the output amplifier and dump
        buffer carrying the element current at codes 0 and 255), R_t and v_zero from tia_dc
        (R_t is the measured change of out over the change of array current), t_d from
        driver_tran, and slew, settling time constant and lead from tia_step. It compares the
-       model with a whole-circuit transient of its own (benches/model_codes.sp).
+       model with a whole-circuit transient of its own (benches/dac/model_codes.sp).
      - Rows ``model_agreement``, ``model_halfway``, ``model_dnl`` and ``model_inl`` at every
        corner; the fault ``sink_length_model`` fails ``model_dnl``.

@@ -11,8 +11,8 @@ from measure.common import MeasureError, print_figures, run
 SOURCES = ("rtl/idac_decoder.sv", "model/idac_model.sv")
 IDEAL = "model/ideal.txt"
 BENCHES = {
-    "logic": ("benches/logic_tb.sv", "logic_tb", "logic_failures", "failures"),
-    "reset": ("benches/logic_reset_tb.sv", "logic_reset_tb", "unknown_outputs", "unknown_outputs"),
+    "logic": ("benches/logic/logic_tb.sv", "logic_tb", "logic_failures", "failures"),
+    "reset": ("benches/logic/logic_reset_tb.sv", "logic_reset_tb", "unknown_outputs", "unknown_outputs"),
 }
 
 

@@ -19,10 +19,10 @@ from measure.linearity import endpoint_errors, ideal_lsb, worst
 ELEMENTS = SEGMENTS + BINARY
 BLOCK_DECKS = ("model_currents", "tia_dc", "tia_step", "driver_tran")
 CODES_DECK = "model_codes"
-# as in benches/decks.py: code j is clocked in at 3j+1.01 us and sampled at 3j+4 us
+# as in benches/dac/decks.py: code j is clocked in at 3j+1.01 us and sampled at 3j+4 us
 MODEL_CODES = [0, 255] + list(range(16, 241, 16))
 FULL_SCALE_EDGE = 4.01e-6
-MODEL_SOURCES = ("rtl/idac_decoder.sv", "model/idac_model.sv", "benches/model_tb.sv")
+MODEL_SOURCES = ("rtl/idac_decoder.sv", "model/idac_model.sv", "benches/logic/model_tb.sv")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
@@ -250,7 +250,8 @@ def main():
     # BLOCK BENCHES
     printed = {}
     for name in BLOCK_DECKS + (CODES_DECK,):
-        deck = pathlib.Path(root, "benches", f"{name}.sp").read_text()
+        level = "dac" if name == CODES_DECK else "blocks"
+        deck = pathlib.Path(root, "benches", level, f"{name}.sp").read_text()
         printed[name] = simulate(folder, name, compose(deck, header, netlist, root))
 
     # PARAMETER FILE

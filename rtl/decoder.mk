@@ -13,7 +13,7 @@ build/rtl/idac_decoder.vvp: $(DECODER_RTL)
 
 # The decoder's testbench and reset test around the model, as the logic and logic_reset
 # benches run them. Each must print a zero count, so a run cut short also fails.
-decoder-check: $(DECODER_RTL) model/idac_model.sv model/ideal.txt benches/logic_tb.sv benches/logic_reset_tb.sv
+decoder-check: $(DECODER_RTL) model/idac_model.sv model/ideal.txt benches/logic/logic_tb.sv benches/logic/logic_reset_tb.sv
 	@mkdir -p build/rtl
 	$(PYTHON) -m measure.logic logic --folder build/rtl > build/rtl/logic.txt
 	$(PYTHON) -m measure.logic reset --folder build/rtl >> build/rtl/logic.txt

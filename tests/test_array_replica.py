@@ -11,7 +11,7 @@ _spec.loader.exec_module(cell_array)
 
 
 def replica_size(device):
-    deck = (ROOT / "benches" / "array_dc.sp").read_text()
+    deck = (ROOT / "benches" / "blocks" / "array_dc.sp").read_text()
     line = next(line for line in deck.splitlines() if line.startswith(f"x{device} "))
     width = float(re.search(r"\bw=([\d.]+)", line).group(1))
     length = float(re.search(r"\bl=([\d.]+)", line).group(1))

@@ -159,8 +159,8 @@ def test_count_needs_exactly_one_line():
 
 
 def test_codes_match_the_transistor_deck():
-    spec = importlib.util.spec_from_file_location("decks", ROOT / "benches" / "decks.py")
+    spec = importlib.util.spec_from_file_location("decks", ROOT / "benches" / "dac" / "decks.py")
     decks = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(decks)
     assert decks.MODEL_CODES == model.MODEL_CODES
-    assert (ROOT / "benches" / "model_codes.sp").read_text() == decks.model_codes()
+    assert (ROOT / "benches" / "dac" / "model_codes.sp").read_text() == decks.model_codes()

@@ -70,7 +70,7 @@ def list_table(title, header, rows):
 def main():
     parser = argparse.ArgumentParser(description="RST table of the crossing runs")
     parser.add_argument("values", help="spec/values.csv of the crossings run")
-    parser.add_argument("--config", default="benches/crossings.toml")
+    parser.add_argument("--config", default="benches/blocks/crossings.toml")
     parser.add_argument("--bounds", default="signoff/idac.toml")
     args = parser.parse_args()
 

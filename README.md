@@ -127,7 +127,9 @@ installs matplotlib with pip where it runs.
 | rtl/ | the decoder in SystemVerilog |
 | model/ | the real-number model, its ideal parameters and the parameters of each corner from the CI run named in the datasheet |
 | flow/ | the decoder through the OpenROAD flow on sky130hd: run.sh, its configuration, SDC and timing script |
-| benches/ | ngspice decks (ramp_full, ramp, linearity, model_codes and unit_pair are typed out by decks.py), the testbenches of the model and the decoder, the crossing corners and the scripts that type the crossing and mismatch tables |
+| benches/dac/ | whole-DAC decks (ramp_full, ramp, linearity and model_codes are typed out by decks.py, which also types the block bench unit_pair) and the script that types the mismatch table |
+| benches/blocks/ | one deck for each block bench, the crossing corners and the script that types their tables |
+| benches/logic/ | the testbenches of the decoder and the model, and the decoder through bridges and drivers in ngspice |
 | measure/ | INL and DNL, ramp steps, settling and phase margin from the benches' output, and the model and logic benches |
 | doc/ | design notes, datasheet (its table typed by datasheet_table.py, its plots drawn by plots.py), review findings, failures and plots |
 | signoff/ | idac.toml (the whole DAC) and idac_array.toml (the drawn array) with their locked limits, and the pending list |
