@@ -2,7 +2,9 @@ Design review findings
 ======================
 
 The architecture plan was reviewed before design work by reviewers who had no part in it, and
-a second set of cases was raised later from the plan and the specification. Each finding is
+a second set of cases was raised later from the plan and the specification. The signed-off DAC
+and the plan for the work beyond the specification were read again in the same way (R12 to
+R29). A finding whose part is not built yet says which piece of work it belongs to. Each finding is
 listed with its failing case, its severity, what was done and the test or run that covers it.
 A test named here as pending stands in signoff/pending until its part is built.
 
@@ -194,7 +196,8 @@ A test named here as pending stands in signoff/pending until its part is built.
      - Serious
      - One per-site size function, ``unit_size`` in cells/array.py, sizes both the netlist and
        the drawing. The patch is cut against it, and its build regenerates both.
-     - ``faults`` in signoff/idac.toml (sink_length fails ``dnl`` on the extracted array).
+     - ``faults`` in signoff/idac_array.toml (sink_length fails ``array_dnl`` on the extracted
+       array) and in signoff/idac.toml (sink_length_model fails ``model_dnl``).
    * - R3
      - At tt the off elements sat near 1.0 V on the dump side and emptied into isum when
        steered in. The full-scale step first fell 13.6 LSB (0.600 to 0.562 V) for about
@@ -248,3 +251,150 @@ A test named here as pending stands in signoff/pending until its part is built.
        model with a whole-circuit transient of its own (benches/dac/model_codes.sp).
      - Rows ``model_agreement``, ``model_halfway``, ``model_dnl`` and ``model_inl`` at every
        corner; the fault ``sink_length_model`` fails ``model_dnl``.
+   * - R12
+     - res_high_po mismatches by about 0.68% for a 1.41 by 9.65 um piece in the model set that
+       signoff simulates, so R_ref of five pieces against R_fb of 55 gives 0.95% of gain
+       error at 3 sigma, against the 0.35% that the budget carried.
+     - Serious
+     - The budget carries 0.95%. The drawn resistor pair is where it is won back, with more
+       or longer pieces in R_ref. Not built yet.
+     - Row ``gain_error_mismatch`` (met, -1.49% worst of 32 samples at tt). rpair_gain on the
+       extracted pair, with the resistor pair, which signoff/pending lists as not built.
+   * - R13
+     - The model settles to 0.5 LSB 0.33 to 0.35 us after a full-scale edge, while the
+       transistors take 0.84 to 1.08 us, because its first-order output stage leaves out
+       vbn's recovery from the step's kick.
+     - Serious
+     - A settling tail for each direction in the model, from a bench of the bias and the
+       extracted array. Belongs to the work on the modes and the model. Not built yet.
+     - A project row comparing the model's settling time with the whole circuit's at every
+       corner, up and down, with that work.
+   * - R14
+     - A full-scale step moves out the wrong way for about 3 ns, by up to 11.6 LSB on the way
+       down at ff, 125 C, from raw waveforms.
+     - Serious
+     - Three attempts are recorded in doc/failures.rst. A copy of the dump current that keeps
+       the loop gain independent of the code is the next, with the work on the glitch.
+     - Row ``settling_backward``, open and listed in signoff/pending; row
+       ``superposition``.
+   * - R15
+     - The datasheet's DNL and INL curves came from the real-number model, while the
+       signed-off figures come from the transistor linearity bench.
+     - Minor
+     - doc/plots.py draws the 256-code DNL and INL that measure/linearity.py builds from the
+       linearity bench's own runs at the three corners and for the CI mismatch samples, and
+       names the run on the plot. The model's curves stay as a second plot labelled as the
+       model.
+     - doc/linearity_extracted.png, from the CI run that the datasheet names.
+   * - R16
+     - Noise and supply rejection were never simulated, while a reference passes both to its
+       rail and a buck's ripple near 1 MHz sits on the same supply.
+     - Serious
+     - noise and psrr benches at codes 0, 128 and 255 with project rows and datasheet curves.
+       Belongs to the work on supply rejection and noise. Not built yet.
+     - Those rows at every corner, with that work.
+   * - R17
+     - The decoder's flow hung in Yosys's ABC step in two clean-clone CI runs: with TERM unset
+       and TMPDIR under a deep run folder, readline in yosys-abc scrolls the long ``source``
+       line sideways and Yosys never sees the echo it waits for.
+     - Serious
+     - flow/run.sh keeps TMPDIR short, and flow/synth.tcl names ABC's executable through the
+       scratchpad entry abc.exe, a wrapper that records each call, so no ABC call waits on an
+       echo. The flow bench fails unless every ABC call in Yosys's logs went through the
+       wrapper.
+     - tests/test_flow_hang.py (synthesis with TERM unset and a 90-character TMPDIR, under a
+       time-out); the flow rows.
+   * - R18
+     - In power-down, xshift and a charged follower gate would keep 0.6 V across R_ref, about
+       48 uA.
+     - Serious
+     - The follower's gate is pulled to vss while en is low, and the off current is taken from
+       a transient after en falls. Belongs to the work on the modes. Not built yet.
+     - The off-current row at tt and ff_hot, with that work.
+   * - R19
+     - Enabling and disabling would step the rail, and the ramp's backward figure was quoted
+       as 0.03 LSB where the rows give up to 0.055.
+     - Serious
+     - With ramp high, en falling first ramps the code to 0 and only then cuts the bias. The
+       ramp figure is quoted as 0.08 LSB. Belongs to the work on the modes. Not built yet.
+     - A whole-circuit transient of en falling with ramp high and the logic bench's checks,
+       with that work.
+   * - R20
+     - A bias and array bench with the element drains held sees no kick, so it cannot give the
+       model its settling tail, and one tail cannot serve both directions.
+     - Serious
+     - The drains are driven with the isum waveform of the output amplifier's own step bench,
+       one tail for each direction. Belongs to the work on the modes and the model. Not built
+       yet.
+     - The model's settling row, up and down, with that work.
+   * - R21
+     - Extraction keeps capacitance only, so uneven jumpers or a gradient between the resistor
+       pieces could never move rpair_gain while LVS passes.
+     - Serious
+     - Every jumper and bus drawn under its layer's resistor marker, a nominal ratio row at
+       0.2%, a gradient measure from the drawn piece centres and a planted fault with uneven
+       jumpers. Belongs to the resistor pair. Not built yet.
+     - Those rows and the fault, with the resistor pair.
+   * - R22
+     - Supply rejection at code 255 is 22.3 to 29.2 dB at 1 MHz and 32.9 to 37.1 dB at
+       100 kHz, and the converter's PMOS mirror and its cascode bias pass the ripple.
+     - Serious
+     - The converter's path closed first, then the output amplifier's, with rows of 40 dB at
+       100 kHz and 30 dB at 1 MHz. Belongs to the work on supply rejection. Not built yet.
+     - The psrr rows and a split-supply run, with that work.
+   * - R23
+     - Noise from 10 Hz to 100 kHz is 79 to 81 uV rms at code 255, near a 100 uV row, with a
+       white floor twenty times R_fb's own.
+     - Minor
+     - The source traced and a filter on the mirror gate or on vbn, kept clear of the settling
+       tail. Belongs to the work on noise. Not built yet.
+     - The noise row at code 255 at every corner, with that work.
+   * - R24
+     - At ff_hot with 16 mismatch samples the superposition residual reached 0.026 LSB, four
+       samples above the 0.02 LSB bound, while CI judges it without mismatch.
+     - Serious
+     - Trace the residual and restore margin in the circuit or the bench, never by widening the
+       bound. Belongs to the work on the glitch. Not built yet.
+     - Superposition across mismatch samples, with that work.
+   * - R25
+     - CI took 44 to 54 minutes on 8 cores against an aim of 30, and its time is set by total
+       CPU: linearity's 19 runs were 103 CPU-minutes, ramp_full one run of 25, and the faults
+       ran 11 minutes in series after the rows.
+     - Minor
+     - ramp_full runs as four segments of 64 codes in parallel, each starting two codes early
+       from its own settled state. sink_length is caught on the array's own DC row in
+       signoff/idac_array.toml. The README keeps a table of every bench's runs and CPU time
+       from a CI run's logs.
+     - Row ``ramp_full_overlap`` (both segments give the same overlap step within 0.01 LSB);
+       the README's table and the measured CI time.
+   * - R26
+     - A first-order supply filter can buy 7 dB at 100 kHz only with a time constant above
+       3.2 us, and start-up would then take about 17.5 us against its 10 us limit.
+     - Minor
+     - The path is closed where the ripple enters. A filter kept for 1 MHz or for noise gets a
+       start-up bypass. Belongs to the work on supply rejection. Not built yet.
+     - The psrr rows with ``startup``, ``v2i_startup`` and both settling rows, with that work.
+   * - R27
+     - The superposition failures are at ff_hot with mismatch, while CI's samples run at tt, so
+       a change that pushed the sampled residual at ff_hot to 0.03 LSB would pass.
+     - Serious
+     - A short superposition deck with a row across 16 samples at ff_hot as well as tt.
+       Belongs to the work on the glitch. Not built yet.
+     - That row, with that work.
+   * - R28
+     - A ramp-down from code 255 in CI would take as long as ramp_full, and an en that resets
+       the decoder at once would step out from 1.30 V to 0 V.
+     - Serious
+     - The decoder commands power-down only after the ramp reaches 0 with ramp high; CI shows
+       the sequence from code 4, and the full ramp-down is a make target. Belongs to the work
+       on the modes. Not built yet.
+     - The short CI run and the logic bench's power-down checks, with that work.
+   * - R29
+     - Ten clean flow runs cannot prove the hang fixed: an unfixed flow that hangs once in 13
+       runs passes ten in a row with probability about 0.45.
+     - Minor
+     - The proof is the reproduction, with TERM unset and a 90-character TMPDIR, which hangs
+       every time without the fix and must pass with it. The wrapper's record shows that every
+       ABC call went through it.
+     - tests/test_flow_hang.py; the flow bench's comparison of the wrapper's record with
+       Yosys's logs.

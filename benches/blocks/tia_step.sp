@@ -56,12 +56,12 @@ meas tran down_settled when error_down=1.375m cross=last from=4u to=6.99u
 
 * FIGURES
 let settle_us = (up_settled - 1u)*1e6
-let slew_vus = 0.6*(out_high - out_before)/(up_80 - up_20)/1e6
+let slew_vs = 0.6*(out_high - out_before)/(up_80 - up_20)
+let slew_vus = slew_vs/1e6
 let settle_down_us = (down_settled - 4u)*1e6
 let tau_ns = (up_1lsb - up_10lsb)*1e9/ln(10)
 * share of the step that is already there when the slew begins, from the line through the
 * 20% and 80% points taken back to the step's mid-edge at 1.001 us
-let slew_vs = 0.6*(out_high - out_before)/(up_80 - up_20)
 let lead = (0.2*(out_high - out_before) - slew_vs*(up_20 - 1.001u))/(out_high - out_before)
 echo settle_us = $&settle_us
 echo slew_vus = $&slew_vus
