@@ -215,3 +215,16 @@ Model, decoder bench and flow
   a zero input delay that anchors its 10 ns release bound.
 - **ABC period read from the SDC text.** ORFS finds ABC's clock period by a pattern over the
   SDC, which would have read the Tcl variable, so config.mk gives ABC_CLOCK_PERIOD_IN_PS.
+- **Decoder synthesis stalled in ABC in CI.** Twice the flow bench of a clean-clone CI run
+  stopped in Yosys's ABC step until its 20-minute limit, with yosys and yosys-abc both idle on
+  their pipes. flow/run.sh had placed TMPDIR inside the run folder, so the path of ABC's
+  temporary script was well over 80 characters. By default Yosys drives ``yosys-abc -s``
+  through a pipe and waits for readline to echo each ``source .../abc.script`` line. With TERM
+  unset, as in CI, readline assumes 80 columns and scrolls a longer line sideways, so the echo
+  never matched. TMPDIR is now a short folder under /tmp, removed on exit. Synthesis also runs
+  flow/synth_abc.tcl, which sets the Yosys scratchpad entry abc.exe to flow/yosys_abc.sh, so
+  Yosys starts ABC afresh for each call with the script as an argument and has no echo to wait
+  for. The wrapper records every call, and run.sh fails unless the ABC runs in the Yosys logs
+  equal the calls recorded (two in this flow). tests/test_flow_hang.py runs synthesis with
+  TERM unset and a 90-character TMPDIR under a 120 s time-out. It timed out with the run.sh of
+  559a285 and passes in about 3 s with the fix.

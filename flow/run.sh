@@ -7,10 +7,15 @@ fail() {
 }
 
 # SETUP
+# An optional first argument of synth stops the flow after Yosys.
+stage=${1:-final}
+[[ "$stage" == final || "$stage" == synth ]] || fail "unknown stage $stage, usage: flow/run.sh [synth]"
 [[ -n "${SIGNOFF_DIR:-}" ]] || fail "SIGNOFF_DIR is not set"
 [[ -n "${FLOW_HOME:-}" && -f "$FLOW_HOME/Makefile" ]] || fail "FLOW_HOME does not hold the ORFS Makefile"
 [[ -n "${PDK_ROOT:-}" ]] || fail "PDK_ROOT is not set"
 [[ -f flow/config.mk && -f rtl/idac_decoder.sv ]] || fail "must start in the project root"
+[[ -x flow/yosys_abc.sh ]] || fail "flow/yosys_abc.sh is missing or not executable"
+command -v yosys-abc >/dev/null || fail "yosys-abc is not on PATH"
 
 root=$(pwd -P)
 mkdir -p "$SIGNOFF_DIR"
@@ -26,12 +31,20 @@ for lib in "${corner_lib[@]}"; do
   [[ -f "$lib" ]] || fail "missing Liberty $lib"
 done
 
-# Every tool writes inside the run folder, so home, caches and temporary files are sent there too.
-mkdir -p "$run_dir/home" "$run_dir/tmp"
+# Every tool writes inside the run folder, so home and caches are sent there too.
+mkdir -p "$run_dir/home"
 export HOME="$run_dir/home"
 export XDG_CACHE_HOME="$run_dir/home/.cache"
 export XDG_CONFIG_HOME="$run_dir/home/.config"
-export TMPDIR="$run_dir/tmp"
+
+# Temporary files go to a short folder under /tmp rather than the run folder. Yosys
+# drives its default ABC through a pipe and waits for readline to echo each command.
+# With TERM unset or dumb, readline assumes 80 columns and scrolls a longer line, so
+# the echo never matches and a long TMPDIR stalls synthesis in ABC for good.
+tmp_dir=$(mktemp -d -p /tmp idac_flow.XXXXXX)
+trap 'rm -rf "$tmp_dir"' EXIT
+trap 'exit 1' HUP INT TERM
+export TMPDIR="$tmp_dir"
 export PYTHONDONTWRITEBYTECODE=1
 export OMP_NUM_THREADS=2
 
@@ -41,12 +54,52 @@ results="$work_home/results/sky130hd/idac_decoder/$variant"
 logs="$work_home/logs/sky130hd/idac_decoder/$variant"
 reports="$work_home/reports/sky130hd/idac_decoder/$variant"
 
-# ORFS TO THE FINAL STAGE
+# ABC WRAPPER
+# Synthesis runs flow/synth_abc.tcl, which points Yosys at a wrapper that records each
+# ABC call. Stale ORFS results would skip Yosys and leave the record empty, so every run
+# starts from an empty ORFS folder.
+export DECODER_ABC_WRAPPER="$root/flow/yosys_abc.sh"
+export DECODER_ABC_RECORD="$run_dir/abc_calls.txt"
+rm -rf "$work_home"
+: >"$DECODER_ABC_RECORD"
+
+# ORFS
+if [[ "$stage" == synth ]]; then
+  targets=("$results/1_2_yosys.v")
+else
+  targets=("$logs/6_report.log" "$results/6_final.sdc")
+fi
 if ! (cd "$run_dir" && make --file="$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$config" WORK_HOME="$work_home" FLOW_VARIANT="$variant" NUM_CORES=2 \
-    "$logs/6_report.log" "$results/6_final.sdc") >"$run_dir/flow.log" 2>&1; then
+    SYNTH_SCRIPT="$root/flow/synth_abc.tcl" "${targets[@]}") >"$run_dir/flow.log" 2>&1; then
   tail -n 40 "$run_dir/flow.log" >&2
   fail "the ORFS flow failed, see $run_dir/flow.log"
+fi
+
+# ABC CALLS
+# Yosys logs the same lines whichever ABC it starts, so only equal counts show that
+# every call went through the wrapper. Yosys writes one netlist extraction line for
+# each abc run and one ABC9_EXE header for each abc9 run, and each runs a script.
+# The Liberty file is also converted to SCL by one ABC call with -c, which the log
+# does not show and which needs no echo, so it is allowed but not counted.
+yosys_logs=("$logs/1_1_yosys_canonicalize.log" "$logs/1_2_yosys.log")
+for file in "${yosys_logs[@]}"; do
+  [[ -s "$file" ]] || fail "the flow left no $file"
+done
+script_run='^-s -f [^ ]+/abc\.script$'
+conversion='^-c read_lib .*; write_scl '
+abc_logged=$(cat "${yosys_logs[@]}" |
+  grep -c -E '^[0-9.]+ (Extracting gate netlist of module|Executing ABC9_EXE pass)' || true)
+abc_recorded=$(grep -c -E "$script_run" "$DECODER_ABC_RECORD" || true)
+abc_other=$(grep -c -v -E "$script_run|$conversion" "$DECODER_ABC_RECORD" || true)
+((abc_logged > 0)) || fail "the Yosys logs in $logs show no ABC call"
+((abc_other == 0)) || fail "$DECODER_ABC_RECORD holds $abc_other ABC calls of an unknown form"
+((abc_recorded == abc_logged)) ||
+  fail "the Yosys logs show $abc_logged ABC runs but $DECODER_ABC_RECORD holds $abc_recorded"
+
+if [[ "$stage" == synth ]]; then
+  echo "abc_calls = $abc_logged"
+  exit 0
 fi
 
 for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.sdc" "$logs/5_2_route.json"; do
@@ -142,3 +195,4 @@ echo "setup_slack_fast_ns = $setup_fast"
 echo "hold_slack_fast_ns = $hold_fast"
 echo "derate_pct = $derate"
 echo "route_violations = $violations"
+echo "abc_calls = $abc_logged"
