@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Datasheet plots from a recorded sign-off run.
 
-The model's curves come from the model bench's runs (model/CORNER/model_ramp.txt), its
-mismatch spread from a run of that bench with samples, and the steps from the settling
-bench on the extracted array (settling/CORNER_temp_T/settling.txt). Each file's name says
-where its curves come from.
+The transistor DNL and INL come from the linearity bench's runs on the extracted array
+(linearity/CORNER/linearity.txt and its mismatch samples), built to 256 codes as the bench's
+own measure builds them. The model's curves come from the model bench's runs
+(model/CORNER/model_ramp.txt), its mismatch spread from a run of that bench with samples, and
+the steps from the settling bench on the extracted array (settling/CORNER_temp_T/settling.txt).
+Each file's name says where its curves come from.
 """
 
 import argparse
@@ -16,7 +18,8 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.linearity import endpoint_errors  # noqa: E402
+from measure.common import MeasureError  # noqa: E402
+from measure.linearity import all_codes, endpoint_errors, measured_voltages  # noqa: E402
 from measure.model import read_ramp  # noqa: E402
 
 CORNERS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss_cold, 1.62 V, -40 C",
@@ -57,6 +60,27 @@ def sample_ramps(samples):
     return [read_ramp(path) for path in paths]
 
 
+def linearity_codes(folder):
+    """The 256 codes that the linearity bench built in one run folder."""
+    try:
+        return all_codes(measured_voltages(folder / "linearity.txt"))
+    except MeasureError as error:
+        sys.exit(f"plots: {error}")
+
+
+def transistor_linearity(run):
+    corners = {}
+    for corner in CORNERS:
+        folder = run / "linearity" / corner
+        if not folder.is_dir():
+            sys.exit(f"plots: no {folder}")
+        corners[corner] = linearity_codes(folder)
+    folders = sorted((run / "linearity").glob("*_sample_*"))
+    if not folders:
+        sys.exit(f"plots: no mismatch samples of the linearity bench under {run}")
+    return corners, [linearity_codes(folder) for folder in folders]
+
+
 def settling_waveform(run, corner):
     path = run / "settling" / f"{corner}_temp_{TEMPERATURES[corner]}" / "settling.txt"
     if not path.exists():
@@ -85,7 +109,7 @@ def transfer(pyplot, ramps, output):
     figure.savefig(output)
 
 
-def linearity(pyplot, ramps, samples, sample_corner, output):
+def linearity(pyplot, ramps, samples, sample_corner, title, output):
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 5), dpi=80, sharex=True)
     for index, ramp in enumerate(samples):
         inl, dnl, _ = endpoint_errors(ramp)
@@ -103,7 +127,7 @@ def linearity(pyplot, ramps, samples, sample_corner, output):
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
     top.legend(fontsize=7, ncol=2)
-    top.set_title("DNL and endpoint INL of all 256 codes, real-number model", fontsize=10)
+    top.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -133,16 +157,27 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("run", type=pathlib.Path, help="spec folder of a signoff run of signoff/idac.toml")
-    parser.add_argument("samples", type=pathlib.Path, help="spec folder of a model run with samples")
+    parser.add_argument("--samples", type=pathlib.Path,
+                        help="spec folder of a model run with samples; without it the model's "
+                             "DNL and INL plot is left as it is")
     parser.add_argument("--sample-corner", default="tt")
+    parser.add_argument("--run-name", required=True, help="the run, as the plot names it")
     parser.add_argument("--output", type=pathlib.Path, default=HERE)
     arguments = parser.parse_args()
 
     pyplot = load_matplotlib()
+    corners, samples = transistor_linearity(arguments.run)
+    linearity(pyplot, corners, samples, arguments.sample_corner,
+              "DNL and endpoint INL, linearity bench on transistors with the extracted array,\n"
+              f"{arguments.run_name}", arguments.output / "linearity_extracted.png")
     ramps = corner_ramps(arguments.run)
     transfer(pyplot, ramps, arguments.output / "transfer_model.png")
-    linearity(pyplot, ramps, sample_ramps(arguments.samples), arguments.sample_corner,
-              arguments.output / "linearity_model.png")
+    if arguments.samples:
+        linearity(pyplot, ramps, sample_ramps(arguments.samples), arguments.sample_corner,
+                  "DNL and endpoint INL of all 256 codes, real-number model",
+                  arguments.output / "linearity_model.png")
+    else:
+        print("plots: linearity_model.png left as it is, because no model samples were given")
     settling(pyplot, arguments.run, arguments.output / "settling_extracted.png")
 
 

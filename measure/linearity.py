@@ -61,8 +61,7 @@ def worst(values):
 
 
 def figures(voltages, vref):
-    binary, segments = element_steps(voltages)
-    output = transfer(voltages[0], binary, segments)
+    output = all_codes(voltages)
     inl, dnl, lsb = endpoint_errors(output)
     ideal = ideal_lsb(vref)
     full_scale = voltages[255] - voltages[0]
@@ -91,6 +90,19 @@ def read_samples(path):
     return voltages
 
 
+def measured_voltages(path, first_us=4.0, period_us=3.0):
+    """Output voltage of each measured code, sampled from the bench's 'time volts' lines."""
+    rows = read_columns(path, 2)
+    times = [(first_us + index * period_us) * 1e-6 for index in range(len(MEASURED_CODES))]
+    return dict(zip(MEASURED_CODES, pick_samples(rows, times)))
+
+
+def all_codes(voltages):
+    """The 256 output voltages built from the measured codes."""
+    binary, segments = element_steps(voltages)
+    return transfer(voltages[0], binary, segments)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--waveform", default="linearity.txt", help="'time volts' lines")
@@ -98,10 +110,8 @@ def main():
     parser.add_argument("--first-us", type=float, default=4.0, help="sample time of code 0")
     parser.add_argument("--period-us", type=float, default=3.0)
     arguments = parser.parse_args()
-    rows = read_columns(in_run_folder(arguments.waveform), 2)
-    times = [(arguments.first_us + index * arguments.period_us) * 1e-6
-             for index in range(len(MEASURED_CODES))]
-    voltages = dict(zip(MEASURED_CODES, pick_samples(rows, times)))
+    voltages = measured_voltages(in_run_folder(arguments.waveform), arguments.first_us,
+                                 arguments.period_us)
     vref = read_value(in_run_folder(arguments.vref))
     print_figures(figures(voltages, vref))
 
