@@ -10,7 +10,8 @@ all: netlists decoder layout
 include rtl/decoder.mk
 
 # GENERATED NETLISTS
-DAC_DECKS := $(addprefix benches/dac/,ramp_full.sp ramp.sp linearity.sp model_codes.sp)
+RAMP_FULL_DECKS := $(foreach index,0 1 2 3,benches/dac/ramp_full_$(index).sp)
+DAC_DECKS := $(RAMP_FULL_DECKS) $(addprefix benches/dac/,ramp.sp linearity.sp model_codes.sp)
 netlists: cells/idac_array.sp $(DAC_DECKS) benches/blocks/unit_pair.sp
 
 cells/idac_array.sp: cells/array.py
@@ -78,7 +79,7 @@ datasheet-samples: all
 
 datasheet:
 	$(PYTHON) doc/datasheet_table.py $(DATASHEET_RUN)/values.csv --run "$(DATASHEET_RUN_NAME)"
-	$(PYTHON) doc/plots.py $(DATASHEET_RUN) $(DATASHEET_SAMPLES)
+	$(PYTHON) doc/plots.py $(DATASHEET_RUN) --samples $(DATASHEET_SAMPLES) --run-name "$(DATASHEET_RUN_NAME)"
 
 clean:
 	rm -rf build

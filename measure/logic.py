@@ -4,9 +4,9 @@ import argparse
 import os
 import pathlib
 import re
-import subprocess
 
 from measure.common import MeasureError, print_figures, run
+from measure.icarus import compile_bench, run_bench
 
 SOURCES = ("rtl/idac_decoder.sv", "model/idac_model.sv")
 IDEAL = "model/ideal.txt"
@@ -26,18 +26,8 @@ def count(log, name):
 
 def simulate(folder, root, bench):
     source, top, printed, figure = BENCHES[bench]
-    image = folder / f"{top}.vvp"
-    sources = [str(root / path) for path in SOURCES + (source,)]
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image)] + sources,
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise MeasureError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()}")
-    result = subprocess.run(["vvp", "-n", image.name, f"+parameters={root / IDEAL}"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{top}.log").write_text(log)
-    if result.returncode != 0 or "FATAL" in log:
-        raise MeasureError(f"{top} failed: {log.strip()[-2000:]}")
+    image = compile_bench(folder, root, SOURCES + (source,), top)
+    log = run_bench(folder, image, [f"+parameters={root / IDEAL}"], top)
     return {figure: count(log, printed)}
 
 

@@ -8,13 +8,13 @@ import argparse
 import math
 import os
 import pathlib
-import re
-import subprocess
 
 from measure.array_currents import BINARY, SEGMENTS
 from measure.common import (MeasureError, print_figures, read_columns, read_waveform, run,
                             value_at)
+from measure.icarus import compile_bench, run_bench
 from measure.linearity import endpoint_errors, ideal_lsb, worst
+from measure.spice import compose, simulate
 
 ELEMENTS = SEGMENTS + BINARY
 BLOCK_DECKS = ("model_currents", "tia_dc", "tia_step", "driver_tran")
@@ -23,8 +23,6 @@ CODES_DECK = "model_codes"
 MODEL_CODES = [0, 255] + list(range(16, 241, 16))
 FULL_SCALE_EDGE = 4.01e-6
 MODEL_SOURCES = ("rtl/idac_decoder.sv", "model/idac_model.sv", "benches/logic/model_tb.sv")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
 
 def sample_times():
@@ -32,62 +30,6 @@ def sample_times():
 
 
 # DECKS
-
-def compose(deck, header, netlist, root):
-    """A deck run outside signoff: its title, the corner's header and cells, then its body.
-
-    Files included from $ROOT are written in place, with $ROOT resolved, because ngspice
-    does not expand it.
-    """
-    lines = deck.splitlines()
-    body = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        match = INCLUDE.match(line)
-        if match:
-            included = pathlib.Path(root, match.group(1)).read_text()
-            body.extend(included.replace("$ROOT", str(root)).splitlines())
-        else:
-            body.append(line.replace("$ROOT", str(root)))
-    return "\n".join(body) + "\n"
-
-
-def figures_of(log):
-    """Every 'name = number' line of a log; a name printed twice keeps its last value."""
-    values = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    return values
-
-
-NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|"
-                           r"Timestep too small|no such command|Undefined parameter|"
-                           r"Unable to open input file|meas.*failed!", re.IGNORECASE)
-
-
-def check_log(name, log):
-    errors = [line.strip() for line in log.splitlines() if NGSPICE_ERROR.search(line)]
-    if errors:
-        raise MeasureError(f"{name}: ngspice error: {errors[0]}")
-
-
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-    check_log(name, log)
-    return figures_of(log)
-
 
 def need(values, name, deck):
     if name not in values or not math.isfinite(values[name]):
@@ -160,22 +102,12 @@ def write_parameters(path, values, corner):
 # MODEL IN ICARUS
 
 def run_model(folder, root, parameter_file):
-    image = folder / "model.vvp"
-    sources = [str(pathlib.Path(root, source)) for source in MODEL_SOURCES]
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_tb", "-o", str(image)]
-                              + sources, capture_output=True, text=True)
-    (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0:
-        raise MeasureError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()}")
+    image = compile_bench(folder, pathlib.Path(root), MODEL_SOURCES, "model_tb")
     (folder / "codes.txt").write_text("".join(f"{code}\n" for code in MODEL_CODES))
     for name, arguments in (("model_codes", ["+codes=codes.txt", "+waveform=model_wave.txt"]),
                             ("model_ramp", ["+ramp=model_ramp.txt"])):
-        result = subprocess.run(["vvp", "-n", image.name, f"+parameters={parameter_file.name}"]
-                                + arguments, cwd=folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / f"{name}.vvp.log").write_text(log)
-        if result.returncode != 0 or "FATAL" in log or "ERROR" in log:
-            raise MeasureError(f"the model failed in {name}: {log.strip()}")
+        run_bench(folder, image, [f"+parameters={parameter_file.name}"] + arguments,
+                  f"{name}.vvp")
 
 
 def read_ramp(path):

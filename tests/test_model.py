@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from measure import logic, model
+from measure import logic, model, spice
 from measure.common import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -101,15 +101,15 @@ def test_compose_writes_includes_in_place(tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "top.sp").write_text('.model d d_cosim sim_args=["$ROOT/x.vvp"]\n')
     deck = "title\n.include $ROOT/cells/top.sp\nv1 a 0 1\n"
-    text = model.compose(deck, "/h.spice", "/n.spice", tmp_path)
+    text = spice.compose(deck, "/h.spice", "/n.spice", tmp_path)
     assert text.splitlines() == ["title", ".include /h.spice", ".include /n.spice",
                                  f'.model d d_cosim sim_args=["{tmp_path}/x.vvp"]', "v1 a 0 1"]
 
 
 def test_ngspice_error_is_caught():
     with pytest.raises(MeasureError):
-        model.check_log("deck", "Error: circuit not parsed.\n")
-    model.check_log("deck", "Warning: Model issue on line 116 :\n")
+        spice.check_log("deck", "Error: circuit not parsed.\n")
+    spice.check_log("deck", "Warning: Model issue on line 116 :\n")
 
 
 # MODEL IN ICARUS

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Types out the regular benches: ramp_full.sp, ramp.sp, linearity.sp and model_codes.sp here,
-and unit_pair.sp among the block benches."""
+"""Types out the regular benches: the four ramp_full segments, ramp.sp, linearity.sp and
+model_codes.sp here, and unit_pair.sp among the block benches."""
 
 import importlib.util
 import pathlib
@@ -97,19 +97,44 @@ rclock clock_source clk 50
 """
 
 
-def ramp_full():
-    bits = []
-    for k in range(8):
-        period = 2 ** (k + 1)
-        bits.append(f"pulse(0 {{vdd}} {2 ** k + 1.5}u {EDGE_NS}n {EDGE_NS}n {2 ** k - EDGE_NS / 1000}u {period}u)")
-    return f"""ramp_full: whole DAC, codes 0 to 255 at 1 MHz
-{GENERATED}{SOURCES.format(options='reltol=1e-4')}{free_clock()}{code_sources(bits)}{DUT}
-* Code n is applied at n+1.5 us, clocked in at n+2.01 us and sampled at n+3 us,
+# RAMP_FULL SEGMENTS
+# measure/ramp_full.py runs the four segments in parallel and keeps the same plan.
+RAMP_SEGMENTS = 4
+RAMP_SEGMENT_CODES = 64
+RAMP_LEAD = 2
+RAMP_HOLD_US = 6
+
+
+def ramp_segment(index):
+    """Codes of one segment and its hold, the time from the clock edge at 1.01 us that loads its
+    first code to the edge that loads the second."""
+    first = index * RAMP_SEGMENT_CODES
+    if index == 0:
+        return list(range(RAMP_SEGMENT_CODES)), 2
+    return list(range(first - RAMP_LEAD, first + RAMP_SEGMENT_CODES)), RAMP_HOLD_US
+
+
+def ramp_full(index):
+    codes, hold = ramp_segment(index)
+    step = f"{codes[0]}+j" if codes[0] else "j"
+    if index == 0:
+        title = f"codes {codes[0]} to {codes[-1]} at 1 MHz"
+        start = ""
+    else:
+        title = f"codes {codes[0]} to {codes[-1]} at 1 MHz after {hold} us at code {codes[0]}"
+        start = f"""* Code {codes[0]} is loaded from reset, a step of {codes[0]} codes whose tail (near 0.25 us) must
+* be gone well within 0.01 LSB before the step to code {codes[1]}, so it is held {hold} us. That step is
+* also simulated by ramp_full_{index - 1}, and only the steps from code {codes[RAMP_LEAD]} on are judged here.
+"""
+    return f"""ramp_full_{index}: whole DAC, {title}
+{GENERATED}{SOURCES.format(options='reltol=1e-4')}{free_clock()}{code_sources(stepped_codes(codes, hold - 0.5, 1))}{DUT}
+{start}* Code {step} is applied at {hold - 0.5:g}+j us, clocked in at {hold + 0.01:g}+j us and sampled at {hold + 1:g}+j us,
 * 10 ns before the next edge. ramp_raw.txt keeps the simulator's own steps, because
 * the 1 us grid cannot see an excursion that lasts 20 ns.
 .control
 save v(out)
-tran 1u 258.05u 0 5n
+tran 1u {hold + len(codes) + 0.05:g}u 0 5n
+rusage time
 wrdata ramp_raw.txt v(out)
 linearize v(out)
 wrdata ramp.txt v(out)
@@ -225,8 +250,9 @@ def unit_pair():
 
 
 def main():
-    for name, text in (("ramp_full", ramp_full()), ("ramp", ramp()), ("linearity", linearity()),
-                       ("model_codes", model_codes())):
+    decks = [(f"ramp_full_{index}", ramp_full(index)) for index in range(RAMP_SEGMENTS)]
+    decks += [("ramp", ramp()), ("linearity", linearity()), ("model_codes", model_codes())]
+    for name, text in decks:
         (HERE / f"{name}.sp").write_text(text)
     (HERE.parent / "blocks" / "unit_pair.sp").write_text(unit_pair())
 
