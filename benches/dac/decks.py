@@ -169,10 +169,11 @@ def linearity():
     edges = [1.01 + 3 * index for index in range(len(codes))]
     return f"""linearity: whole DAC, element steps held 3 us each
 {GENERATED}{SOURCES.format(options='reltol=1e-5 vntol=1e-7 abstol=1e-13')}{gated_clock(edges)}{code_sources(stepped_codes(codes, 0.5, 3))}{DUT}
-* Code j is applied at 3j+0.5 us, clocked in at 3j+1.01 us and sampled at 3j+4 us.
+* Code j is applied at 3j+0.5 us, clocked in at 3j+1.01 us and sampled at 3j+4 us. Only the
+* settled samples are measured, so the time step may grow to 100 ns while a code is held.
 .control
 save v(out) v(vref) v(vreference_source)
-tran 1u {3 * len(codes) + 1.05}u 0 5n
+tran 1u {3 * len(codes) + 1.05}u 0 100n
 * zero scale and gain are taken against the source, because a load on the pin would hide in both
 meas tran vref_pin avg v(vref) from=2u to=3u
 meas tran vref_source avg v(vreference_source) from=2u to=3u
