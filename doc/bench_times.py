@@ -2,9 +2,10 @@
 """Runs and minutes of every bench of a recorded sign-off run, as a table for the README.
 
 Each simulation runs on one thread, so the minutes of a run are its wall time from the file
-times that signoff and the command benches leave: a deck run lasts from its command file
-(run.log.cmd) to the last write of its log, and a command bench that runs decks of its own is
-the sum of those decks, each from its deck to its log. Faults are counted apart, by fault.
+times that signoff and the command benches leave: a deck or command run lasts from its command
+file (run.log.cmd or command.log.cmd) to the last write of its log, and a command bench that
+runs decks of its own is the sum of those decks, each from its deck to its log. Faults are
+counted apart, by fault.
 """
 
 import argparse
@@ -28,7 +29,8 @@ def run_minutes(folder):
              if deck.name not in ("run.sp", "cells.spice") and deck.with_suffix(".log").exists()]
     if decks:
         return [seconds_between(deck, deck.with_suffix(".log")) / 60 for deck in decks]
-    return [seconds_between(folder / "run.log.cmd", folder / "run.log") / 60]
+    log = "command.log" if (folder / "command.log.cmd").exists() else "run.log"
+    return [seconds_between(folder / f"{log}.cmd", folder / log) / 60]
 
 
 def bench_rows(spec):

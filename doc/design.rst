@@ -1095,3 +1095,89 @@ its release is bounded to 10 ns. Both sides carry a 5% derate.
 The setup figure is that of the rst_n release bound, and the worst clocked setup path, an
 output against the falling edge, has 496 ns of slack. Detailed routing ends with no violation,
 with 102 cells in a 60 by 60 um die.
+
+CI run time
+-----------
+
+CI runs every bench of each configuration in signoff/ on all cores, one ngspice thread a
+run, so its time is set by the total CPU time of the runs as much as by the longest one.
+Three changes brought it down without dropping a row, corner or sample.
+
+ramp_full runs as four segments of 64 codes, each its own ngspice run in a folder of its own,
+started in parallel by measure/ramp_full.py. Every segment keeps the old deck's sources,
+edges, tolerances and 5 ns time step. Each segment after the first holds its start code for
+6 us, two codes before its first judged step, and then steps once into the code before its
+first judged code. That step is the overlap. It is judged by the previous segment, and the
+difference between the two simulations of it is printed as overlap_lsb.
+
+.. list-table:: ramp_full segments
+   :header-rows: 1
+
+   * - Segment
+     - Codes
+     - Judged steps into
+     - Simulated
+   * - 0
+     - 0 to 63
+     - 1 to 63
+     - 66.05 us
+   * - 1
+     - 62 to 127
+     - 64 to 127
+     - 72.05 us
+   * - 2
+     - 126 to 191
+     - 128 to 191
+     - 72.05 us
+   * - 3
+     - 190 to 255
+     - 192 to 255
+     - 72.05 us
+
+The ramp is rebuilt from the 255 judged steps, starting at segment 0's code 0, because each
+later segment reaches its start code through its own settling. At tt (``signoff sim
+signoff/idac.toml ramp_full --corner tt``, extracted array) the segments and the single deck
+of 258 us, run the same way, gave these figures. The step sizes of the two runs agree within
+0.000007 LSB at every code. backward_lsb differs by 0.0007 LSB because the first segment's
+code sources are PWL where the single deck's were PULSE, which moves the simulator's time
+points under a 20 ns excursion.
+
+.. list-table:: ramp_full at tt, segments against the single deck
+   :header-rows: 1
+
+   * - Figure (LSB)
+     - Segments
+     - Single deck
+   * - min_step_lsb
+     - 0.9936
+     - 0.9936
+   * - max_step_lsb
+     - 0.998552
+     - 0.998552
+   * - dnl_lsb
+     - 0.00444538
+     - 0.00444534
+   * - backward_lsb
+     - 0.0389554
+     - 0.039668
+   * - overlap_lsb
+     - 0.000355
+     - 
+
+Each held start sits 0.00003 to 0.00036 LSB from the single deck's level at the same code,
+because the ramp samples each code only 0.99 us after its step, while it still carries the
+step's tail. The project row ``ramp_full_overlap`` holds overlap_lsb to 0.01 LSB. The
+segments took 7.3 to 8.5 minutes each, about 32 CPU-minutes together, against 29 minutes of
+wall time for the single deck on a shared machine.
+
+The linearity bench samples each code only after it has settled for 3 us, so its time step
+may grow to 100 ns while a code is held, where it was held to 5 ns. We ran both decks side by
+side with ``signoff sim`` on the extracted array at tt, ss_cold and ff_hot and with 4 mismatch
+samples at tt. Every printed figure agreed within 1e-6 LSB (zero scale to the printed
+0.01 uV and gain error within 1e-6 %), and a run took 3.1 to 3.3 minutes instead of 5.7 to
+6.0.
+
+The fault sink_length is caught on the array's own DC row, array_dnl in
+signoff/idac_array.toml, which reads 3.77 to 3.82 LSB with the fault (0.004 without) at the
+three corners and runs in seconds, where the fault used to rerun the whole-DAC linearity at
+every corner. Its model entry, sink_length_model, stays in signoff/idac.toml on model_dnl.

@@ -126,13 +126,13 @@ installs matplotlib with pip where it runs.
 | layout/ | array.py draws the unit-sink array with klayout.db, plot.py makes doc/array.png |
 | rtl/ | the decoder in SystemVerilog |
 | model/ | the real-number model, its ideal parameters and the parameters of each corner from the CI run named in the datasheet |
-| flow/ | the decoder through the OpenROAD flow on sky130hd: run.sh, its configuration, SDC and timing script |
-| benches/dac/ | whole-DAC decks (ramp_full, ramp, linearity and model_codes are typed out by decks.py, which also types the block bench unit_pair) and the script that types the mismatch table |
+| flow/ | the decoder through the OpenROAD flow on sky130hd: run.sh, its configuration, SDC and timing script, and the synthesis script and ABC wrapper that keep ABC off its echo protocol |
+| benches/dac/ | whole-DAC decks (the four ramp_full segments, ramp, linearity and model_codes are typed out by decks.py, which also types the block bench unit_pair) and the script that types the mismatch table |
 | benches/blocks/ | one deck for each block bench, the crossing corners and the script that types their tables |
 | benches/logic/ | the testbenches of the decoder and the model, and the decoder through bridges and drivers in ngspice |
-| measure/ | INL and DNL, ramp steps, settling and phase margin from the benches' output, and the model and logic benches |
-| doc/ | design notes, datasheet (its table typed by datasheet_table.py, its plots drawn by plots.py), review findings, failures and plots |
-| signoff/ | idac.toml (the whole DAC) and idac_array.toml (the drawn array) with their locked limits, and the pending list |
+| measure/ | INL and DNL, ramp steps, settling and phase margin from the benches' output, the ramp_full, model and logic commands, and their ngspice and Icarus helpers |
+| doc/ | design notes, datasheet (its table typed by datasheet_table.py, its plots drawn by plots.py), review findings, failures, plots, and bench_times.py, which types the table of bench times below from a run folder |
+| signoff/ | idac.toml (the whole DAC) and idac_array.toml (the drawn array) with their locked limits, the locked limits of the resistor pair (not built yet), and the pending list |
 | tests/ | pytest known-answer tests, their cases and the planted faults |
 
 ## Run time
