@@ -14,7 +14,7 @@ from measure.common import (MeasureError, print_figures, read_columns, read_wave
                             value_at)
 from measure.icarus import compile_bench, run_bench
 from measure.linearity import endpoint_errors, ideal_lsb, worst
-from measure.spice import compose, simulate
+from measure.spice import command_setting, compose, simulate
 
 ELEMENTS = SEGMENTS + BINARY
 BLOCK_DECKS = ("model_currents", "tia_dc", "tia_step", "driver_tran")
@@ -170,14 +170,7 @@ def main():
     parser.add_argument("--vref", type=float, default=0.6, help="reference source value, V")
     arguments = parser.parse_args()
 
-    # SPICE_USERINIT_DIR holds the start-up file that sign-off gives every ngspice run
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SPICE_USERINIT_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"not set: {', '.join(missing)}")
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    root = pathlib.Path.cwd().resolve()
+    folder, header, netlist, root = command_setting("SIGNOFF_CORNER")
 
     # BLOCK BENCHES
     printed = {}

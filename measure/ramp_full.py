@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import pathlib
 import re
 import time
@@ -12,7 +11,7 @@ from measure import ramp
 from measure.common import (MeasureError, pick_samples, print_figures, read_columns, read_waveform,
                             run)
 from measure.linearity import ideal_lsb
-from measure.spice import compose, simulate
+from measure.spice import command_setting, compose, simulate
 
 # as in benches/dac/decks.py
 SEGMENTS = 4
@@ -152,14 +151,7 @@ def main():
     parser.add_argument("--vref", type=float, required=True, help="reference source value, V")
     arguments = parser.parse_args()
 
-    # SPICE_USERINIT_DIR holds the start-up file that sign-off gives every ngspice run
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"not set: {', '.join(missing)}")
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    root = pathlib.Path.cwd().resolve()
+    folder, header, netlist, root = command_setting()
     header_text = pathlib.Path(header).read_text()
 
     # SEGMENTS IN PARALLEL

@@ -1,5 +1,6 @@
 """Decks run by a command bench: composed with signoff's header and cells, run in ngspice, checked."""
 
+import os
 import pathlib
 import re
 import subprocess
@@ -64,3 +65,18 @@ def simulate(folder, name, text):
         raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
     check_log(name, log)
     return figures_of(log)
+
+
+def command_setting(*more):
+    """Run folder, header, netlist and project root of a command bench that signoff started.
+
+    SPICE_USERINIT_DIR holds the start-up file that signoff gives every ngspice run, so it
+    must be set too, with any further names in more.
+    """
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR") + more
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not set: {', '.join(missing)}")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    return (folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            pathlib.Path.cwd().resolve())
