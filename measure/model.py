@@ -101,11 +101,14 @@ def write_parameters(path, values, corner):
 
 # MODEL IN ICARUS
 
-def run_model(folder, root, parameter_file):
+def run_model(folder, root, parameter_file, codes=True):
+    """The model's 256-code ramp, and with codes its waveform at the major-carry codes."""
     image = compile_bench(folder, pathlib.Path(root), MODEL_SOURCES, "model_tb")
-    (folder / "codes.txt").write_text("".join(f"{code}\n" for code in MODEL_CODES))
-    for name, arguments in (("model_codes", ["+codes=codes.txt", "+waveform=model_wave.txt"]),
-                            ("model_ramp", ["+ramp=model_ramp.txt"])):
+    runs = [("model_ramp", ["+ramp=model_ramp.txt"])]
+    if codes:
+        (folder / "codes.txt").write_text("".join(f"{code}\n" for code in MODEL_CODES))
+        runs.insert(0, ("model_codes", ["+codes=codes.txt", "+waveform=model_wave.txt"]))
+    for name, arguments in runs:
         run_bench(folder, image, [f"+parameters={parameter_file.name}"] + arguments,
                   f"{name}.vvp")
 
@@ -147,34 +150,40 @@ def halfway_time(waveform, levels):
     return rising_crossing(times, values, level, FULL_SCALE_EDGE) - FULL_SCALE_EDGE
 
 
+def ramp_figures(ramp):
+    """DNL and endpoint INL of the model's 256 codes, largest magnitudes."""
+    inl, dnl, _ = endpoint_errors(ramp)
+    return {"dnl_lsb": abs(worst(dnl)), "inl_lsb": abs(worst(inl))}
+
+
 def compare(model, transistors, ramp, vref):
     lsb = ideal_lsb(vref)
     model_levels = code_levels(model)
     transistor_levels = code_levels(transistors)
     errors = [(m - t) / lsb for m, t in zip(model_levels, transistor_levels)]
     largest = max(range(len(errors)), key=lambda index: abs(errors[index]))
-    inl, dnl, _ = endpoint_errors(ramp)
     return {
         "error_lsb": abs(errors[largest]),
         "error_signed_lsb": errors[largest],
         "error_code": MODEL_CODES[largest],
         "halfway_ns": (halfway_time(model, model_levels)
                        - halfway_time(transistors, transistor_levels)) * 1e9,
-        "dnl_lsb": abs(worst(dnl)),
-        "inl_lsb": abs(worst(inl)),
+        **ramp_figures(ramp),
     }
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vref", type=float, default=0.6, help="reference source value, V")
+    parser.add_argument("--ramp-only", action="store_true",
+                        help="the model's 256 codes alone, without the whole-circuit transient")
     arguments = parser.parse_args()
 
     folder, header, netlist, root = command_setting("SIGNOFF_CORNER")
 
     # BLOCK BENCHES
     printed = {}
-    for name in BLOCK_DECKS + (CODES_DECK,):
+    for name in BLOCK_DECKS + (() if arguments.ramp_only else (CODES_DECK,)):
         level = "dac" if name == CODES_DECK else "blocks"
         deck = pathlib.Path(root, "benches", level, f"{name}.sp").read_text()
         printed[name] = simulate(folder, name, compose(deck, header, netlist, root))
@@ -186,10 +195,13 @@ def main():
     write_parameters(parameter_file, values, os.environ["SIGNOFF_CORNER"])
 
     # MODEL AND COMPARISON
-    run_model(folder, root, parameter_file)
-    result = compare(read_waveform(str(folder / "model_wave.txt")),
-                     read_waveform(str(folder / "model_codes.txt")),
-                     read_ramp(folder / "model_ramp.txt"), arguments.vref)
+    run_model(folder, root, parameter_file, codes=not arguments.ramp_only)
+    ramp = read_ramp(folder / "model_ramp.txt")
+    if arguments.ramp_only:
+        result = ramp_figures(ramp)
+    else:
+        result = compare(read_waveform(str(folder / "model_wave.txt")),
+                         read_waveform(str(folder / "model_codes.txt")), ramp, arguments.vref)
     result["r_t_kohm"] = values["r_t_ohm"] / 1e3
     result["t_d_ns"] = values["t_d_ns"]
     result["slew_vus"] = values["slew_v_per_us"]
