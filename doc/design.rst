@@ -1180,4 +1180,10 @@ samples at tt. Every printed figure agreed within 1e-6 LSB (zero scale to the pr
 The fault sink_length is caught on the array's own DC row, array_dnl in
 signoff/idac_array.toml, which reads 3.77 to 3.82 LSB with the fault (0.004 without) at the
 three corners and runs in seconds, where the fault used to rerun the whole-DAC linearity at
-every corner. Its model entry, sink_length_model, stays in signoff/idac.toml on model_dnl.
+every corner. Its model entry, sink_length_model, stays in signoff/idac.toml on model_dnl,
+which now reads the bench model_ramp. That bench runs the model's block benches and its
+256-code ramp in Icarus without the whole-circuit transient, about 12 s a corner against 5
+minutes for the model bench, and gives the same DNL and INL (0.0041 and 0.029 LSB at tt). The
+fault reads 3.77 to 3.82 LSB there, and the three faults of signoff/idac.toml took under 3
+minutes in a run of ``signoff run signoff/idac.toml --only faults``, where the last CI run
+spent 10 minutes on them.

@@ -362,10 +362,13 @@ A test named here as pending stands in signoff/pending until its part is built.
        ran 11 minutes in series after the rows.
      - Minor
      - ramp_full runs as four segments of 64 codes in parallel, each starting two codes early
-       from its own settled state. sink_length is caught on the array's own DC row in
-       signoff/idac_array.toml. The README keeps a table of every bench's runs and CPU time
-       from a CI run's logs.
-     - Row ``ramp_full_overlap`` (both segments give the same overlap step within 0.01 LSB);
+       from its own settled state. The linearity bench holds its codes on a time step of up to
+       100 ns, with every figure unchanged within 1e-6 LSB. sink_length is caught on the
+       array's own DC row in signoff/idac_array.toml, and sink_length_model on the model's
+       ramp alone. The README keeps a table of every bench's runs and minutes from a CI run's
+       files (doc/bench_times.py).
+     - Row ``ramp_full_overlap`` (0.00036 LSB at tt, against 0.01); the step sizes of the
+       segments against the single deck, within 0.000007 LSB (doc/design.rst, CI run time);
        the README's table and the measured CI time.
    * - R26
      - A first-order supply filter can buy 7 dB at 100 kHz only with a time constant above
