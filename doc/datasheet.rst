@@ -94,7 +94,7 @@ passives, supply and temperature (doc/design.rst, Crossings).
 Characteristics
 ---------------
 
-The table gives every row of the specification, from the CI run of commit b0f86bd. Minimum and
+The table gives every row of the specification, from the CI run of commit 3f6359e. Minimum and
 maximum are taken over the three corners and every temperature, supply or code that the row
 reaches, and typical is the value at tt and 27 C. A mismatch row gives the worst of its samples.
 The analog figures come from the kit's transistor models with the schematic blocks and the
@@ -146,14 +146,14 @@ Timing
 
 Settling is timed from the clock edge that registers the code to the last crossing of a
 0.5 LSB band. The worst of -40, 27 and 125 C is given for the step up, and of -40 and 125 C
-for the step down. The figures come from the CI run of commit b0f86bd. rst_n is released
+for the step down. The figures come from the CI run of commit 3f6359e. rst_n is released
 without regard to clk, and a release next to an edge can delay the first code by one cycle.
 
 Supply current and area
 -----------------------
 
 The supply current is 0.47 to 0.57 mA at 1.8 V and 27 C over the three process corners, taken
-at codes 0 and 255, in the CI run of commit b0f86bd. The output amplifier's class-A second
+at codes 0 and 255, in the CI run of commit 3f6359e. The output amplifier's class-A second
 stage takes about 180 uA of it.
 
 Only the unit-sink array is drawn: 101.8 by 275 um, 27,995 um². The devices of the other
@@ -170,19 +170,27 @@ The curves below are drawn by doc/plots.py from the recorded runs named in each 
 .. figure:: transfer_model.png
 
    Transfer function of the real-number model at the three corners, from the parameters that
-   the model bench wrote in the CI run of commit b0f86bd.
+   the model bench wrote in the CI run of commit 3f6359e.
+
+.. figure:: linearity_extracted.png
+
+   DNL and endpoint INL of all 256 codes on transistors with the extracted array, built by
+   measure/linearity.py from the linearity bench's own runs at the three corners and its 16
+   mismatch samples at tt, in the CI run of commit 3f6359e. These are the runs that the DNL and
+   INL rows judge.
 
 .. figure:: linearity_model.png
 
-   DNL and endpoint INL of all 256 codes from the model, at the three corners (the CI run of
-   commit b0f86bd) and for 8 mismatch samples at tt (``signoff sim signoff/idac.toml model
-   --corner tt --samples 8 --out build/datasheet/model_samples``). The samples draw mismatch in
-   the model's block benches, including the extracted array.
+   DNL and endpoint INL of all 256 codes from the real-number model, at the three corners
+   (the CI run of commit b0f86bd, the same circuit) and for 8 mismatch samples at tt
+   (``signoff sim signoff/idac.toml model --corner tt --samples 8 --out
+   build/datasheet/model_samples``). The samples draw mismatch in the model's block benches,
+   including the extracted array.
 
 .. figure:: settling_extracted.png
 
    Full-scale steps up and down into 2 pF on transistors with the extracted array, settling
-   bench at each corner's own temperature (the CI run of commit b0f86bd).
+   bench at each corner's own temperature (the CI run of commit 3f6359e).
 
 .. figure:: array.png
 
@@ -194,7 +202,7 @@ Model
 model/idac_model.sv is the real-number model for the chip's simulations. It contains the
 product's decoder, so its registers and reset are those of the RTL, and it reads one parameter
 file given by ``+parameters=FILE``. The files model/idac_model.CORNER.txt hold the parameters
-of each corner as the model bench wrote them in the CI run of commit b0f86bd, and
+of each corner as the model bench wrote them in the CI run of commit 3f6359e, and
 model/ideal.txt the ideal ones. At the 17
 major-carry codes the model agrees with the transistors within 0.092 LSB, and its step
 crosses half way within 17 ns of theirs. doc/design.rst gives its equation and the

@@ -1184,6 +1184,7 @@ every corner. Its model entry, sink_length_model, stays in signoff/idac.toml on 
 which now reads the bench model_ramp. That bench runs the model's block benches and its
 256-code ramp in Icarus without the whole-circuit transient, about 12 s a corner against 5
 minutes for the model bench, and gives the same DNL and INL (0.0041 and 0.029 LSB at tt). The
-fault reads 3.77 to 3.82 LSB there, and the three faults of signoff/idac.toml took under 3
-minutes in a run of ``signoff run signoff/idac.toml --only faults``, where the last CI run
-spent 10 minutes on them.
+fault reads 3.77 to 3.82 LSB there. The three faults of signoff/idac.toml took 10.3 minutes
+in the clean-clone CI run of commit a890bb0, while sink_length_model still reran the model
+bench, and 1.9 minutes in that of commit 3f6359e. The README gives that run's table of bench
+times.

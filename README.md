@@ -25,7 +25,7 @@ returns the sum through R_fb, a resistor of the same pieces as R_ref.
 
 ## Results
 
-Every figure below comes from the CI run of commit b0f86bd (`signoff run signoff/idac.toml`,
+Every figure below comes from the CI run of commit 3f6359e (`signoff run signoff/idac.toml`,
 called by `.ci/run` on a clean clone), with the kit's models, the schematic blocks and the
 extracted unit-sink array, the real-number model in Icarus, and the decoder through the
 sky130hd OpenROAD flow. signoff/pending lists what is not yet met. Where a row runs at several
@@ -34,6 +34,7 @@ temperatures, codes or supply ramps, the worst value is given.
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | ramp_full, smallest step of codes 0 to 255 | ≥ 0.5 LSB | 0.994 | tt only | tt only | `ramp_full` |
+| ramp_full, overlap step of two segments, difference | ≤ 0.01 LSB | 0.00036 | tt only | tt only | `ramp_full` |
 | ramp, smallest step of codes 112 to 144 and back | ≥ 0.5 LSB | 0.994 | 0.993 | 0.994 | `ramp` |
 | ramp, largest backward excursion within a step | ≤ 1 LSB | 0.026 | 0.055 | 0.029 | `ramp` |
 | DNL | ≤ 0.5 LSB | 0.012 | 0.011 | 0.015 | `linearity` |
@@ -50,8 +51,8 @@ temperatures, codes or supply ramps, the worst value is given.
 | shift for a 100 mV supply step (stretch) | ≤ 0.5 LSB | 0.047 | 0.042 | 0.039 | `supply_step` |
 | model against transistors, 17 major-carry codes | ≤ 0.25 LSB | 0.053 | 0.092 | 0.065 | `model` |
 | model less transistors, half-way crossing of 0 to 255 | ±20 ns | 5.5 ns | 16.9 ns | 2.1 ns | `model` |
-| model DNL, all 256 codes | ≤ 0.5 LSB | 0.0041 | 0.0040 | 0.0040 | `model` |
-| model INL, all 256 codes | ≤ 1 LSB | 0.029 | 0.025 | 0.034 | `model` |
+| model DNL, all 256 codes | ≤ 0.5 LSB | 0.0041 | 0.0040 | 0.0040 | `model_ramp` |
+| model INL, all 256 codes | ≤ 1 LSB | 0.029 | 0.025 | 0.034 | `model_ramp` |
 
 | Logic row | Limit | Figure | Bench |
 |---|---|---|---|
@@ -67,9 +68,10 @@ still moves out the wrong way for about 3 ns, by up to 11.4 LSB, which the proje
 settling_backward holds to 1 LSB and signoff/pending lists (doc/failures.rst gives the three
 attempts). The model's half-way crossing at ss_cold is 16.9 ns late, within its 20 ns bound,
 because the output amplifier's tail there is 11% above what its step bench feeds it
-(doc/failures.rst). The four planted faults (sink_length on the transistors' DNL and again on
-the model's, miller_cap, and thermometer_edge) are caught, and cascode_via is caught by LVS in
-signoff/idac_array.toml.
+(doc/failures.rst). The planted faults are caught: sink_length on the extracted array's own
+DNL (array_dnl) in signoff/idac_array.toml and again on the model's DNL, miller_cap on the
+output loop's phase margin, thermometer_edge by the decoder testbench, and cascode_via by LVS
+in signoff/idac_array.toml.
 
 The mismatch rows run 16 samples at tt in CI, on the extracted array. `make mismatch` adds 32
 samples at tt with another seed and 16 at each extreme corner, all on the extracted array with
@@ -137,12 +139,53 @@ installs matplotlib with pip where it runs.
 
 ## Run time
 
-ramp_full is the long pole. On the extracted array with KLU it took 33.1 minutes at tt while
-other runs shared the machine, so its `minutes` in signoff/idac.toml is 66, twice that. The ramp
-bench took about 9 minutes a corner with three corners at once, and its `minutes` stays 36. The
-model bench took 5.7 to 6.0 minutes a corner in CI, most of it in its whole-circuit transient,
-and the decoder's flow about one minute.
-`.ci/run` on a clean clone of commit b0f86bd, with an empty HOME, on this machine's 8 cores,
-took 54.3 minutes (3258 s) and exited 0, while a 3-process model run with mismatch samples
-shared the machine for its first half hour. It gave SIGNOFF OPEN for signoff/idac.toml, with
-only the row of signoff/pending open, and SIGNOFF PASS for signoff/idac_array.toml.
+`.ci/run` on a clean clone of commit 3f6359e, with an empty HOME and TERM unset, on this
+machine's 8 cores with nothing else running, took 28.4 minutes (1701 s) and exited 0. The spec
+check of signoff/idac.toml took 26.1 minutes, its three faults 1.9 minutes, signoff/idac_array.toml
+half a minute, and the installs, build and pytest the rest. It gave SIGNOFF OPEN for
+signoff/idac.toml, with only the row of signoff/pending open, and SIGNOFF PASS for
+signoff/idac_array.toml.
+
+The spec check is set by the total CPU time of its runs, because signoff keeps every core busy
+with one ngspice thread a run. The table is typed by doc/bench_times.py from that run's folder.
+A run is one ngspice or Icarus process (the model and ramp_full commands run several), and its
+minutes are its wall time with every core busy. A linearity run took 3.0 to 4.9 minutes here,
+against 3.1 to 3.3 minutes with three runs at once. linearity is the largest share, and
+ramp_full and ramp hold the longest single runs (11.6 minutes each).
+
+| Bench | Runs | Minutes of runs | Longest run |
+|---|---|---|---|
+| linearity | 19 | 75.7 | 4.9 |
+| ramp_full | 4 | 45.0 | 11.6 |
+| ramp | 3 | 33.8 | 11.6 |
+| settling | 9 | 17.9 | 2.1 |
+| startup | 12 | 17.1 | 1.7 |
+| model | 15 | 16.7 | 5.2 |
+| supply_step | 3 | 6.2 | 2.1 |
+| stability | 9 | 6.0 | 1.2 |
+| supply | 3 | 2.4 | 0.8 |
+| dump_loop | 6 | 1.9 | 0.6 |
+| decoder_cosim | 3 | 1.5 | 0.6 |
+| model_ramp | 12 | 1.1 | 0.5 |
+| flow | 1 | 1.1 | 1.1 |
+| dump_dc | 6 | 1.0 | 0.3 |
+| driver_tran | 3 | 0.2 | 0.2 |
+| v2i_startup | 6 | 0.2 | 0.0 |
+| array_dc | 6 | 0.2 | 0.0 |
+| tia_dc | 6 | 0.1 | 0.0 |
+| v2i_dc | 9 | 0.0 | 0.0 |
+| logic | 1 | 0.0 | 0.0 |
+| unit_pair | 2 | 0.0 | 0.0 |
+| logic_reset | 1 | 0.0 | 0.0 |
+| all benches | 139 | 228.2 | |
+| fault miller_cap (stability) | 9 | 3.4 | 0.7 |
+| fault sink_length_model (model_ramp) | 12 | 0.8 | 0.3 |
+| fault thermometer_edge (logic) | 1 | 0.0 | 0.0 |
+| array_currents and the sink_length fault, signoff/idac_array.toml | 6 | 0.2 | 0.0 |
+
+ramp_full runs as four segments of 64 codes at once (doc/design.rst, CI run time), and its
+`minutes` is 17, twice the 8.5 minutes that the command took alone. The ramp bench keeps its
+5 ns time step, because its backward excursion is read on the simulator's own points, and its
+`minutes` stays 36. The linearity bench holds its codes on a time step of up to 100 ns, which
+gave the same figures within 1e-6 LSB and cut a run from about 6 to 3.2 minutes on an idle
+machine. The decoder's flow takes about one minute.
