@@ -183,8 +183,9 @@ ramp_full and ramp hold the longest single runs (11.6 minutes each).
 | fault thermometer_edge (logic) | 1 | 0.0 | 0.0 |
 | array_currents and the sink_length fault, signoff/idac_array.toml | 6 | 0.2 | 0.0 |
 
-ramp_full runs as four segments of 64 codes at once (doc/design.rst, CI run time), and its
-`minutes` is 17, twice the 8.5 minutes that the command took alone. The ramp bench keeps its
+ramp_full runs as four segments of 64 codes at once (doc/design.rst, CI run time). The command
+took 8.5 minutes with a few other runs beside it and 11.6 minutes in this CI run, and its
+`minutes` is 36, as the ramp bench's, to leave room for a machine with fewer cores. The ramp bench keeps its
 5 ns time step, because its backward excursion is read on the simulator's own points, and its
 `minutes` stays 36. The linearity bench holds its codes on a time step of up to 100 ns, which
 gave the same figures within 1e-6 LSB and cut a run from about 6 to 3.2 minutes on an idle
