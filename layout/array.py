@@ -1,25 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import pathlib
 
-import klayout.db as db
+from drawing import CUT, Drawing, cell_script
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-
-# cells/array.py shares its name with the standard library's array module, so it is loaded by path
-_spec = importlib.util.spec_from_file_location("cell_array", ROOT / "cells" / "array.py")
-cell_array = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(cell_array)
-
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "met1_res": (68, 13),
-    "met1_label": (68, 5), "met2_label": (69, 5), "met4_label": (71, 5), "boundary": (235, 4),
-}
-CUT = {"licon": 0.17, "mcon": 0.17, "via": 0.15, "via2": 0.2, "via3": 0.2}
+cell_array = cell_script("array")
 
 ELEMENTS = ([f"seg{k}" for k in range(cell_array.SEGMENTS)] + [f"bin{k}" for k in range(4)]
             + ["ref"])
@@ -42,25 +27,6 @@ TRACK_PITCH = 0.7
 TRACK_W = 0.4
 BUS_PITCH = 1.2
 BUS_W = 0.4
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("idac_array")
-        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.index[layer]).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def cut(self, layer, x, y):
-        half = CUT[layer] / 2
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
 def contact_row(width):
@@ -146,7 +112,7 @@ def unit(drawing, x0, y0, sink, cascode, net=None, track=None):
 
 
 def draw(tile=None):
-    drawing = Drawing()
+    drawing = Drawing("idac_array")
     sites = cell_array.site_map()
     rows = range(cell_array.ROWS) if tile is None else range(tile[0], tile[0] + tile[1])
     columns = range(cell_array.COLUMNS) if tile is None else range(tile[2], tile[2] + tile[3])
