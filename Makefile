@@ -12,19 +12,25 @@ include rtl/decoder.mk
 # GENERATED NETLISTS
 RAMP_FULL_DECKS := $(foreach index,0 1 2 3,benches/dac/ramp_full_$(index).sp)
 DAC_DECKS := $(RAMP_FULL_DECKS) $(addprefix benches/dac/,ramp.sp linearity.sp model_codes.sp)
-netlists: cells/idac_array.sp $(DAC_DECKS) benches/blocks/unit_pair.sp
+netlists: cells/idac_array.sp cells/idac_rpair.sp $(DAC_DECKS) benches/blocks/unit_pair.sp
 
 cells/idac_array.sp: cells/array.py
 	$(PYTHON) cells/array.py --output $@
 
+cells/idac_rpair.sp: cells/rpair.py
+	$(PYTHON) cells/rpair.py --output $@
+
 $(DAC_DECKS) benches/blocks/unit_pair.sp &: benches/dac/decks.py cells/array.py
 	$(PYTHON) benches/dac/decks.py
 
-# DRAWN ARRAY
-layout: build/gds/idac_array.gds
+# DRAWN BLOCKS
+layout: build/gds/idac_array.gds build/gds/idac_rpair.gds
 
-build/gds/idac_array.gds: layout/array.py cells/array.py
+build/gds/idac_array.gds: layout/array.py layout/drawing.py cells/array.py
 	$(PYTHON) layout/array.py --output $@
+
+build/gds/idac_rpair.gds: layout/rpair.py layout/drawing.py cells/rpair.py
+	$(PYTHON) layout/rpair.py --output $@
 
 # LINEARITY AT TT
 sim: all
@@ -41,7 +47,7 @@ mismatch: all
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of benches/blocks/crossings.toml, outside CI.
 # The table goes to build/crossings/table.rst for the section Crossings of doc/design.rst.
-CROSSING_BENCHES := v2i_dc v2i_loop tia_dc tia_loop tia_step array_dc driver_tran v2i_startup
+CROSSING_BENCHES := v2i_dc v2i_loop tia_dc tia_loop tia_step array_dc driver_tran v2i_startup rpair_ratio
 
 # The table is typed even when a run fails, so its failures are listed, and the target then fails.
 crossings: all

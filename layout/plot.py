@@ -9,9 +9,12 @@ STYLE = [
     ((65, 20), 0x00cc66, 0),   # diff
     ((65, 44), 0x996633, 0),   # tap
     ((66, 20), 0xff3333, 0),   # poly
+    ((66, 13), 0x990000, 0),   # poly resistor body
+    ((67, 13), 0xff9900, 0),   # li under the resistor marker
     ((68, 20), 0x3366ff, 5),   # met1
     ((68, 13), 0xffcc00, 9),   # met1 under the resistor marker
     ((69, 20), 0xcc33cc, 13),  # met2
+    ((69, 13), 0x660066, 9),   # met2 under the resistor marker
     ((70, 20), 0x33cccc, 14),  # met3
     ((71, 20), 0x808080, 10),  # met4
 ]
