@@ -1,7 +1,7 @@
 .subckt idac_core vdd vss vref clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 bin0 bin1 bin2 bin3 out
 
 * REFERENCE AND BIAS
-xv2i vdd vblocks vref iref ibias idac_v2i
+xv2i vdd vblocks vref iref ibias rtop idac_v2i
 xbias vdd vblocks iref ibias ref vbn vcn itail idac_bias
 
 * UNIT SINKS
@@ -41,7 +41,12 @@ xdump vdd vblocks vref itail dump idac_dump
 cw_dump dump vblocks 150f
 
 * OUTPUT AMPLIFIER
-xtia vdd vblocks vref isum out itail idac_tia
+xtia vdd vblocks vref isum out itail fb idac_tia
+
+* RESISTOR PAIR
+* R_ref returns to the block ground as before, and the pieces lie over the substrate, which is
+* vsub.
+xrpair rtop vblocks fb isum vsub idac_rpair
 .ends idac_core
 
 .subckt idac vdd vss vref clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 out

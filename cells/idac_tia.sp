@@ -1,4 +1,4 @@
-.subckt idac_tia vdd vss vref isum out itail
+.subckt idac_tia vdd vss vref isum out itail fb
 
 * BIAS MIRROR
 * One density for diode, tail, load and clamp reference, about 0.5 uA per square at tt,
@@ -33,64 +33,9 @@ xccopy cmp nd vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 
 xcdiode cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ standard Vth, so no leakage when hot
 xclamp isum cmp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ 30x the excess
 
-* FEEDBACK RESISTOR
-* Five strings of eleven pieces, 5.5 kOhm at tt.
+* FEEDBACK
+* R_fb is in idac_rpair, from fb to isum.
 vloop_out out fb 0   $ loop-gain probe
-xrfa1 fb rfa1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfa2 rfa1 rfa2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfa3 rfa2 rfa3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfa4 rfa3 rfa4 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfa5 rfa4 rfa5 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfa6 rfa5 rfa6 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfa7 rfa6 rfa7 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfa8 rfa7 rfa8 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfa9 rfa8 rfa9 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfa10 rfa9 rfa10 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfa11 rfa10 isum vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfb1 fb rfb1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfb2 rfb1 rfb2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfb3 rfb2 rfb3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfb4 rfb3 rfb4 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfb5 rfb4 rfb5 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfb6 rfb5 rfb6 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfb7 rfb6 rfb7 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfb8 rfb7 rfb8 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfb9 rfb8 rfb9 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfb10 rfb9 rfb10 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfb11 rfb10 isum vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfc1 fb rfc1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfc2 rfc1 rfc2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfc3 rfc2 rfc3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfc4 rfc3 rfc4 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfc5 rfc4 rfc5 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfc6 rfc5 rfc6 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfc7 rfc6 rfc7 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfc8 rfc7 rfc8 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfc9 rfc8 rfc9 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfc10 rfc9 rfc10 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfc11 rfc10 isum vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfd1 fb rfd1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfd2 rfd1 rfd2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfd3 rfd2 rfd3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfd4 rfd3 rfd4 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfd5 rfd4 rfd5 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfd6 rfd5 rfd6 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfd7 rfd6 rfd7 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfd8 rfd7 rfd8 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfd9 rfd8 rfd9 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfd10 rfd9 rfd10 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfd11 rfd10 isum vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfe1 fb rfe1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfe2 rfe1 rfe2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfe3 rfe2 rfe3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfe4 rfe3 rfe4 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfe5 rfe4 rfe5 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfe6 rfe5 rfe6 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfe7 rfe6 rfe7 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfe8 rfe7 rfe8 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfe9 rfe8 rfe9 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfe10 rfe9 rfe10 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrfe11 rfe10 isum vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 
 * WIRE ESTIMATES
 cw_tail tail vss 10f

@@ -1,12 +1,6 @@
-.subckt idac_v2i vdd vss vref iref ibias
+.subckt idac_v2i vdd vss vref iref ibias rtop
 
-* REFERENCE RESISTOR
-* Five pieces in series, 12.5 kOhm at tt, the same piece as the output resistor.
-xrref1 rtop rref1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrref2 rref1 rref2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrref3 rref2 rref3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrref4 rref3 rref4 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-xrref5 rref4 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+* R_ref is in idac_rpair, from rtop to the block ground.
 vloop_conv rtop fb dc 0   $ loop-gain probe
 
 * FOLLOWER

@@ -3,6 +3,7 @@ array element currents, every drain held at the summing node less a closed switc
 * through the rail network, as in the DAC. Only the array comes from the configuration, so
 * the other blocks are included here.
 .include $ROOT/cells/idac_v2i.sp
+.include $ROOT/cells/idac_rpair.sp
 .include $ROOT/cells/idac_bias.sp
 .include $ROOT/cells/idac_rails.sp
 
@@ -11,7 +12,8 @@ rsupply vsupply vdd 1
 vreference vreference_source 0 {vref}
 rreference vreference_source vref 100
 
-xv2i vdd vblocks vref iref ibias idac_v2i
+xv2i vdd vblocks vref iref ibias rtop idac_v2i
+xrpair rtop vblocks 0 0 vsub idac_rpair
 xbias vdd vblocks iref ibias ref vbn vcn itail idac_bias
 vtail vdd itail 1.0
 

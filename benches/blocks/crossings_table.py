@@ -9,6 +9,7 @@ BLOCKS = [
     ("Converter loop and start-up", ["v2i_loop", "v2i_startup"]),
     ("Output amplifier", ["tia_dc", "tia_loop", "tia_step"]),
     ("Array and drivers", ["array_dc", "driver_tran"]),
+    ("Resistor pair", ["rpair_ratio"]),
 ]
 
 
@@ -71,11 +72,12 @@ def main():
     parser = argparse.ArgumentParser(description="RST table of the crossing runs")
     parser.add_argument("values", help="spec/values.csv of the crossings run")
     parser.add_argument("--config", default="benches/blocks/crossings.toml")
-    parser.add_argument("--bounds", default="signoff/idac.toml")
+    parser.add_argument("--bounds", nargs="+", default=["signoff/idac.toml", "signoff/idac_rpair.toml"])
     args = parser.parse_args()
 
     crossings = load_config(args.config)
-    bounds = {row["name"]: row for row in load_config(args.bounds)["spec"] if "min" in row or "max" in row}
+    bounds = {row["name"]: row for path in args.bounds for row in load_config(path)["spec"]
+              if "min" in row or "max" in row}
     values = read_values(args.values)
     corners = crossings["corner"]
     rows = crossings["spec"]
@@ -124,11 +126,11 @@ def main():
         out += list_table(title, header, body)
 
     if failures:
-        out.append("Values that miss the bound of the row of the same name in signoff/idac.toml:")
+        out.append(f"Values that miss the bound of the row of the same name in {' or '.join(args.bounds)}:")
         out.append("")
         out += [f"- {failure}" for failure in failures]
     else:
-        out.append("Every value meets the bound of the row of the same name in signoff/idac.toml.")
+        out.append(f"Every value meets the bound of the row of the same name in {' or '.join(args.bounds)}.")
     print("\n".join(out))
 
 

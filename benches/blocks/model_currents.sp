@@ -12,7 +12,7 @@ vreference vreference_source 0 {vref}
 rreference vreference_source vref 100
 
 * BLOCKS
-xv2i vdd vblocks vref iref ibias idac_v2i
+xv2i vdd vblocks vref iref ibias rtop idac_v2i
 xbias vdd vblocks iref ibias ref vbn vcn itail idac_bias
 xarray seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14
 + bin0 bin1 bin2 bin3 ref vbn vcn vsub
@@ -21,7 +21,8 @@ xarray seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13
 xrails rail0 rail1 rail2 rail3 rail4 rail5 rail6 rail7 rail8 rail9 rail10 rail11 rail12 rail13 rail14 rail15
 + vsub vblocks vdrivers 0 idac_rails
 xdump vdd vblocks vref itail dump idac_dump
-xtia vdd vblocks vref isum out itail idac_tia
+xtia vdd vblocks vref isum out itail fb idac_tia
+xrpair rtop vblocks fb isum vsub idac_rpair
 cload out 0 2p
 
 * ELEMENT DRAINS

@@ -18,10 +18,11 @@ cload out 0 2p
 vpiece piece 0 1
 xpiece piece 0 0 sky130_fd_pr__res_high_po w=1.41 l=9.65
 
-xdut vdd 0 vref isum out itail idac_tia
+xdut vdd 0 vref isum out itail fb idac_tia
+xrpair 0 0 fb isum 0 idac_rpair
 
 .control
-save v(out) v(vref) v(isum) v(xdut.fb) i(vsupply) i(vpiece)
+save v(out) v(vref) v(isum) v(fb) i(vsupply) i(vpiece)
 op
 let piece_ohm = 1/abs(i(vpiece))
 let ibias_value = 10e-6*2500/piece_ohm
@@ -51,7 +52,7 @@ set clamp_zero = $&clamp_zero
 alter isink dc = $ifs_value
 op
 let out_fs_v = v(out)
-let rfb_kohm = (v(xdut.fb) - v(isum))/$ifs_value/1000
+let rfb_kohm = (v(fb) - v(isum))/$ifs_value/1000
 * transresistance as the DAC sees it, the change of out over the change of array current
 let rt_kohm = (out_fs_v - $out_zero_v)/$ifs_value/1000
 * Gain error of the amplifier alone, against vref + I*R_fb with the measured R_fb.

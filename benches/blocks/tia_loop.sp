@@ -21,7 +21,8 @@ xpiece piece 0 0 sky130_fd_pr__res_high_po w=1.41 l=9.65
 * PROBE CURRENT
 iprobe 0 out dc 0 ac 0
 
-xdut vdd 0 vref isum out itail idac_tia
+xdut vdd 0 vref isum out itail fb idac_tia
+xrpair 0 0 fb isum 0 idac_rpair
 
 .control
 save v(out) i(v.xdut.vloop_out) i(vpiece)

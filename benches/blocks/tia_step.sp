@@ -20,7 +20,8 @@ cload out 0 2p
 vpiece piece 0 1
 xpiece piece 0 0 sky130_fd_pr__res_high_po w=1.41 l=9.65
 
-xdut vdd 0 vref isum out itail idac_tia
+xdut vdd 0 vref isum out itail fb idac_tia
+xrpair 0 0 fb isum 0 idac_rpair
 
 .option reltol=1e-4
 .control

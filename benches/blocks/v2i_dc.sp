@@ -6,7 +6,9 @@ rsupply vdd_source vdd 2
 vreference vref_source 0 {vref}
 rreference vref_source vref 100
 
-xdut vdd 0 vref iref ibias idac_v2i
+xdut vdd 0 vref iref ibias rtop idac_v2i
+xrpair rtop rref_bot 0 0 0 idac_rpair
+vrref_meas rref_bot 0 0
 
 * STAND-IN LOADS
 * The reference diode of the array, and the cascode gate diode of the bias block.
@@ -21,11 +23,11 @@ cload_bias ibias_load 0 3p
 op
 
 * CURRENTS
-* I_ref R_ref is the voltage across the string, and I_ref is the current in its last piece.
-let i_string = @r.xdut.xrref5.rbody[i]
+* I_ref R_ref is the voltage across R_ref, and I_ref is the current that R_ref returns.
+let i_string = i(vrref_meas)
 let iref_ua = i(viref_meas)*1e6
 let ibias_ua = i(vibias_meas)*1e6
-let iref_err_pct = 100*(v(xdut.rtop)/v(vref_source) - 1)
+let iref_err_pct = 100*(v(rtop)/v(vref_source) - 1)
 let mirror_err_pct = 100*(6*i(viref_meas)/i_string - 1)
 let ibias_err_pct = 100*(6*i(vibias_meas)/i_string - 1)
 let idd_ua = -i(vsupply)*1e6

@@ -11,7 +11,8 @@ rsupply vdd_source vdd 2
 vreference vref_source 0 {vref}
 rreference vref_source vref 100
 
-xdut vdd 0 vref iref ibias idac_v2i
+xdut vdd 0 vref iref ibias rtop idac_v2i
+xrpair rtop 0 0 0 0 idac_rpair
 
 * STAND-IN LOADS
 viref_meas iref iref_load 0

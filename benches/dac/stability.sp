@@ -26,10 +26,10 @@ cload out 0 2p
 * PROBE CURRENTS
 * Tian's current injection at the driven side of each probe
 ioutput 0 out dc 0 ac 0
-iconverter 0 xdut.xv2i.rtop dc 0 ac 0
+iconverter 0 xdut.rtop dc 0 ac 0
 
 .control
-save out xdut.xv2i.rtop i(v.xdut.xtia.vloop_out) i(v.xdut.xv2i.vloop_conv)
+save out xdut.rtop i(v.xdut.xtia.vloop_out) i(v.xdut.xv2i.vloop_conv)
 * code 255 first, from the netlist, then code 0
 foreach code 255 0
   if $code = 0
@@ -57,12 +57,12 @@ foreach code 255 0
   alter iconverter ac = 0
   ac dec 40 100 1g
   set voltage_plot = $curplot
-  let vinject = v(xdut.xv2i.rtop)
+  let vinject = v(xdut.rtop)
   let iinject = i(v.xdut.xv2i.vloop_conv)
   alter @v.xdut.xv2i.vloop_conv[acmag] = 0
   alter iconverter ac = 1
   ac dec 40 100 1g
-  let gain = -1/(1 - 1/(2*({$voltage_plot}.iinject*v(xdut.xv2i.rtop) - {$voltage_plot}.vinject*i(v.xdut.xv2i.vloop_conv)) + {$voltage_plot}.vinject + i(v.xdut.xv2i.vloop_conv)))
+  let gain = -1/(1 - 1/(2*({$voltage_plot}.iinject*v(xdut.rtop) - {$voltage_plot}.vinject*i(v.xdut.xv2i.vloop_conv)) + {$voltage_plot}.vinject + i(v.xdut.xv2i.vloop_conv)))
   let dc_gain_db = db(gain[0])
   echo "converter_dc_gain_code{$code}_db = $&dc_gain_db"
   let re = real(gain)
