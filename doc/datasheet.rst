@@ -10,7 +10,8 @@ clock and reaches the output within 2 us.
 The gain is set by ratios only. A converter forces vref across R_ref and mirrors that current
 down to 16 reference units, which set the gate of 255 matched unit sinks. The decoder steers 15
 segments of 16 units and 4 binary elements into the summing node, and the output amplifier
-returns the sum through R_fb, a resistor of the same pieces as R_ref::
+returns the sum through R_fb. R_fb and R_ref are drawn as one pair of the same pieces, with
+their centres on one point::
 
                vref 0.6 V
       +-----------+----------------------------------------------+
@@ -94,11 +95,11 @@ passives, supply and temperature (doc/design.rst, Crossings).
 Characteristics
 ---------------
 
-The table gives every row of the specification, from the CI run of commit 3f6359e. Minimum and
+The table gives every row of the specification, from the CI run of commit 13b7f1d. Minimum and
 maximum are taken over the three corners and every temperature, supply or code that the row
 reaches, and typical is the value at tt and 27 C. A mismatch row gives the worst of its samples.
-The analog figures come from the kit's transistor models with the schematic blocks and the
-extracted unit-sink array. The model row compares the real-number model with a separate whole-
+The analog figures come from the kit's transistor models with the schematic blocks, the
+extracted unit-sink array and the extracted resistor pair. The model row compares the real-number model with a separate whole-
 circuit transient, the logic rows come from the RTL in Icarus, and the flow rows from the
 decoder routed through the sky130hd OpenROAD flow.
 
@@ -107,9 +108,9 @@ decoder routed through the sky130hd OpenROAD flow.
 Notes on the table:
 
 - The full-scale steps move out against their direction for about 3 ns, by up to
-  11.4 LSB at ff_hot, 125 C. The project holds this to 1 LSB, and the row is open
+  11.0 LSB at ff_hot, 125 C. The project holds this to 1 LSB, and the row is open
   (doc/failures.rst, Dump side). One-code steps, such as the midscale carry, move backwards by
-  at most 0.055 LSB.
+  at most 0.054 LSB.
 - Noise was not simulated.
 
 Timing
@@ -140,27 +141,27 @@ Timing
      - settling
    * - settling, 255 to 0 (us)
      - 0.44
-     - 0.54
+     - 0.53
      - 0.36
      - settling
 
 Settling is timed from the clock edge that registers the code to the last crossing of a
 0.5 LSB band. The worst of -40, 27 and 125 C is given for the step up, and of -40 and 125 C
-for the step down. The figures come from the CI run of commit 3f6359e. rst_n is released
+for the step down. The figures come from the CI run of commit 13b7f1d. rst_n is released
 without regard to clk, and a release next to an edge can delay the first code by one cycle.
 
 Supply current and area
 -----------------------
 
 The supply current is 0.47 to 0.57 mA at 1.8 V and 27 C over the three process corners, taken
-at codes 0 and 255, in the CI run of commit 3f6359e. The output amplifier's class-A second
+at codes 0 and 255, in the CI run of commit 13b7f1d. The output amplifier's class-A second
 stage takes about 180 uA of it.
 
-Only the unit-sink array is drawn: 101.8 by 275 um, 27,995 um². The devices of the other
-blocks (converter, bias, output amplifier, dump buffer and 19 drivers) add up to about
-50,700 um² of gate, resistor and capacitor area, mostly the converter's mirror, and we estimate
-them at 76,000 um² once drawn. The decoder routes in a core of 49 by 49 um. The DAC should
-therefore take about 0.11 mm².
+Two blocks are drawn: the unit-sink array, 101.8 by 275 um (27,995 um²), and the resistor
+pair, 42.45 by 116.66 um (4,952 um²). The devices of the other blocks (converter, bias, output
+amplifier, dump buffer and 19 drivers) add up to about 49,900 um² of gate, resistor and
+capacitor area, mostly the converter's mirror, and we estimate them at 75,000 um² once drawn.
+The decoder routes in a core of 49 by 49 um. The DAC should therefore take about 0.11 mm².
 
 Curves
 ------
@@ -170,31 +171,35 @@ The curves below are drawn by doc/plots.py from the recorded runs named in each 
 .. figure:: transfer_model.png
 
    Transfer function of the real-number model at the three corners, from the parameters that
-   the model bench wrote in the CI run of commit 3f6359e.
+   the model bench wrote in the CI run of commit 13b7f1d.
 
 .. figure:: linearity_extracted.png
 
-   DNL and endpoint INL of all 256 codes on transistors with the extracted array, built by
-   measure/linearity.py from the linearity bench's own runs at the three corners and its 16
-   mismatch samples at tt, in the CI run of commit 3f6359e. These are the runs that the DNL and
-   INL rows judge.
+   DNL and endpoint INL of all 256 codes on transistors with the extracted array and resistor
+   pair, built by measure/linearity.py from the linearity bench's own runs at the three corners
+   and its 16 mismatch samples at tt, in the CI run of commit 13b7f1d. These are the runs that
+   the DNL and INL rows judge.
 
 .. figure:: linearity_model.png
 
    DNL and endpoint INL of all 256 codes from the real-number model, at the three corners
-   (the CI run of commit b0f86bd, the same circuit) and for 8 mismatch samples at tt
-   (``signoff sim signoff/idac.toml model --corner tt --samples 8 --out
-   build/datasheet/model_samples``). The samples draw mismatch in the model's block benches,
-   including the extracted array.
+   (the CI run of commit 13b7f1d) and for 8 mismatch samples at tt (``make
+   datasheet-samples`` on the same circuit). The samples draw mismatch in the model's block
+   benches, including the extracted array and resistor pair.
 
 .. figure:: settling_extracted.png
 
-   Full-scale steps up and down into 2 pF on transistors with the extracted array, settling
-   bench at each corner's own temperature (the CI run of commit 3f6359e).
+   Full-scale steps up and down into 2 pF on transistors with the extracted array and resistor
+   pair, settling bench at each corner's own temperature (the CI run of commit 13b7f1d).
 
 .. figure:: array.png
 
    The drawn unit-sink array (layout/plot.py).
+
+.. figure:: rpair.png
+
+   The drawn resistor pair, R_ref in the second row from each end and R_fb in the other five
+   (layout/plot.py).
 
 Model
 -----
@@ -202,7 +207,7 @@ Model
 model/idac_model.sv is the real-number model for the chip's simulations. It contains the
 product's decoder, so its registers and reset are those of the RTL, and it reads one parameter
 file given by ``+parameters=FILE``. The files model/idac_model.CORNER.txt hold the parameters
-of each corner as the model bench wrote them in the CI run of commit 3f6359e, and
+of each corner as the model bench wrote them in the CI run of commit 13b7f1d, and
 model/ideal.txt the ideal ones. At the 17
 major-carry codes the model agrees with the transistors within 0.092 LSB, and its step
 crosses half way within 17 ns of theirs. doc/design.rst gives its equation and the

@@ -23,7 +23,7 @@ SOURCES = {
 
 
 def source(figure):
-    return SOURCES.get(figure.split(".")[0], "transistors, extracted array")
+    return SOURCES.get(figure.split(".")[0], "transistors, extracted array and resistor pair")
 
 
 def number(value):

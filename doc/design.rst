@@ -19,8 +19,8 @@ on ratios only.
    * - Cell
      - Contents
    * - idac_v2i
-     - folded-cascode OTA, 400 um lvt follower, R_ref of five pieces, 6:1 cascoded lvt PMOS
-       mirror, OTA and cascode biases, start-up
+     - folded-cascode OTA, 400 um lvt follower, 6:1 cascoded lvt PMOS mirror, OTA and cascode
+       biases, start-up
    * - idac_bias
      - vcn diode, the tail sink for the output amplifier, wiring of iref to the reference units
    * - idac_array
@@ -32,8 +32,10 @@ on ratios only.
    * - idac_driver
      - latched differential switch pair, open while the clock is high, cleared by rst_n
    * - idac_tia
-     - two-stage Miller OTA with lvt input pair, nulling resistor, summing-node clamp and R_fb
-       of 55 pieces
+     - two-stage Miller OTA with lvt input pair, nulling resistor and summing-node clamp
+   * - idac_rpair
+     - R_ref (two strings of ten res_high_po pieces) and R_fb (five strings of eleven), drawn
+       as one block (typed out by cells/rpair.py)
    * - idac_dump
      - two-stage lvt-input amplifier and NMOS follower that hold the dump node at vref
 
@@ -334,6 +336,141 @@ below. The schematic of the first circuit estimated 42 fF on a segment's node.
    * - vcn
      - 0.73 pF
 
+Resistor pair
+-------------
+
+R_ref and R_fb set the gain together, so both are made of one res_high_po piece (w = 1.41 um,
+l = 9.65 um, 2.5 kOhm at tt) and drawn as one block, idac_rpair. R_ref is two strings of ten
+pieces in parallel (12.5 kOhm) and R_fb five strings of eleven (5.5 kOhm), so the ratio is
+exactly 11/25 in whole pieces. At full scale every string carries 24 to 25.5 uA, so every piece
+sees about 60 mV.
+
+The first circuit made R_ref of five pieces in series. In the model set that signoff simulates
+a piece mismatches by about 0.68%, so five pieces against R_fb's 55 gave σ(R_fb / R_ref) of
+0.32%, 0.95% of gain error at 3σ, the largest random term of the gain budget. Twenty pieces of
+the same value bring the prediction to 0.18%, and the 16 samples of ``rpair_gain`` gave 0.164%
+on the extracted pair.
+
+The pieces, their wiring and the ports are typed out by cells/rpair.py, which layout/rpair.py
+also reads, so netlist and drawing share one map, as for the array.
+
+**Placement.** Each string fills one row, and the seven rows run fb, ref, fb, fb, fb, ref, fb
+from the bottom. The two R_ref rows lie two row pitches either side of the middle, where their
+mean height and mean square height (0 and 4 in row pitches) equal those of the five R_fb rows,
+so a linear gradient in y cancels, and so does a parabolic one. Every row is symmetric about the
+centre line, which cancels a gradient in x. A dummy piece closes both ends of every row, with
+its heads strapped in li to a contacted p-tap ring that is labelled body. LVS drops the dummies
+as shorted.
+
+**Wiring.** Extraction keeps capacitance only and gives each piece the resistance of its drawn
+length, so any wiring that is not marked would be invisible to every simulation. Every jumper,
+lead and bus is therefore drawn under the resistor marker of its layer, extracted as a
+res_generic resistor and matched by LVS against the same resistor in the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Layer
+     - w, l
+     - Between
+   * - ``rj_{string}_{index}``
+     - li, marker 67/13
+     - 2 um, 0.48 um
+     - neighbouring heads, alternately at the top and the bottom of the row
+   * - ``rl_{string}_left``, ``rl_{string}_right``
+     - met1, marker 68/13
+     - 1 um, 2.9 um (R_fb) or 6.8 um (R_ref)
+     - a string's end head, over the dummy, and its bus
+   * - ``rb_{port}_{index}``
+     - met2, marker 69/13
+     - 2 um, 4.6 to 36.6 um
+     - the taps and the pin of one bus
+
+A jumper is about 3 ohm, and a string of N pieces has N - 1 of them, so both resistors carry
+nearly the same share of wiring per piece. Each bus has its pin at the block's middle height,
+so that the bus resistance in series with each resistor stays near 1 ohm. The drawn wiring
+raises both resistors by 0.12%. The converter's I_ref fell and R_fb rose by that much in
+``v2i_dc`` and ``tia_dc`` at tt, before and after the pair was drawn, and with no mismatch the
+ratio error is -0.0003% to -0.0011% over the three corners at -40 and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Drawn
+   * - piece pitch
+     - 1.89 um along a row, 16 um between rows, as the kit's generator spaces them
+   * - rows
+     - 13 pieces (R_fb) and 12 pieces (R_ref), dummies included
+   * - buses
+     - met2 2 um wide, 14 um (fb) and 17 um (ref) either side of the centre line, R_fb's
+       top and R_ref's top on the left
+   * - whole cell, with the tap ring
+     - 42.45 um by 116.66 um, 4,952 um²
+
+.. figure:: rpair.png
+   :width: 30%
+
+   The drawn resistor pair from build/gds/idac_rpair.gds (drawn layout), made by ``make
+   layout`` and ``python3 layout/plot.py build/gds/idac_rpair.gds --output doc/rpair.png
+   --width 380 --height 1000``. Poly is red with the resistor bodies dark red, jumpers orange,
+   met1 blue and met2 under its resistor marker purple.
+
+**Gradient.** measure/gradient.py takes the strings from the extracted netlist, joining nets
+through the wiring resistors and naming each piece by its schematic nets, and places each
+piece at the centre of its drawn body in the GDS. It prints the change of R_fb / R_ref under a
+linear gradient of 1% of piece resistance across the block, in x and in y. The same
+measure, given the array's site map (``python3 -m measure.gradient array``), builds the 256
+codes from unit currents under a 1% gradient across the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Run
+   * - DRC, Magic full rules and the kit's KLayout deck
+     - no error
+     - ``signoff run signoff/idac_rpair.toml`` in the CI run of commit 13b7f1d
+   * - LVS
+     - 171 devices and 5 ports match (75 pieces, 68 jumpers, 14 leads, 14 bus segments),
+       14 dummies dropped as shorted
+     - same run
+   * - extraction
+     - 89 res_high_po_1p41 pieces, 96 res_generic wiring resistors, 140 fF of wiring
+       capacitance
+     - same run
+   * - R_ref, R_fb, no mismatch
+     - 12.19 and 5.364 kOhm at tt, -40 C; 14.92 and 6.565 at ss_cold, 125 C; 10.50 and
+       4.618 at ff_hot, -40 C
+     - ``signoff sim signoff/idac_rpair.toml rpair_ratio --samples 0``
+   * - ``rpair_nominal``, ratio error with no mismatch (limit ±0.2%)
+     - -0.0011% worst, over the three corners at -40 and 125 C
+     - the CI run
+   * - ``rpair_gain``, 16 samples at tt (limit ±3%)
+     - -0.38% to +0.18%, σ 0.164%
+     - same run
+   * - ``rpair_gain_extremes``, 16 samples at ss_cold and at ff_hot
+     - -0.38% to +0.18%
+     - same run
+   * - ``rpair_gradient_x``, ``rpair_gradient_y`` (limit ±0.01%)
+     - 2e-14% and -1.3e-8%
+     - same run
+   * - array under a 1% gradient, DNL and INL in x / in y
+     - 0.0013 and 0.0012 / 0.0003 and 0.0003 LSB, from bin0 and the spare site
+     - ``python3 -m measure.gradient array``
+
+The mismatch draws of res_high_po do not depend on the process corner, so the samples at the
+extreme corners give nearly the same ratio errors as at tt.
+
+Three planted faults guard the pair. rref_short straps one R_ref piece in met1 in the layout
+script, and LVS finds a piece, a jumper and two nets fewer. jumper_detour types the jumpers of the middle
+R_fb string in cells/rpair.py as li detours 0.29 um wide and 1 um high, about 100 ohm each, so
+LVS passes on the regenerated netlist and layout, while ``rpair_nominal`` reads +0.57% to
++0.77%. rpair_gain, at ±3%, would not have seen it. ref_row_shift types the upper R_ref row one
+row higher, and ``rpair_gradient_y`` reads -0.116% where LVS and both ratio rows pass.
+
 Gain error budget
 -----------------
 
@@ -352,8 +489,9 @@ systematic error in the current path count.
    * - converter OTA offset over 0.6 V, 400 um² lvt pair (I_ref sigma 0.21% in 16 samples of
        ``v2i_dc`` at tt)
      - 0.6%
-   * - R_fb against R_ref, 55 and 5 pieces of res_high_po (estimate, not yet simulated alone)
-     - 0.35%
+   * - R_fb against R_ref, 55 and 20 pieces of res_high_po (σ 0.164% in the 16 samples of
+       ``rpair_gain`` on the extracted pair at tt)
+     - 0.49%
    * - random total, root sum of squares
      - 1.2%
    * - converter loop gain, 77 dB in ``v2i_loop`` at tt
@@ -366,8 +504,11 @@ systematic error in the current path count.
 An earlier plan counted the reference units at 0.3%, but sixteen units against the array give
 0.77% at 3σ, and a small mirror unit would have given several percent. The mirror units were
 made 2000 um² each to hold it at 0.75%, and later doubled to 4000 um² (two devices a unit) to
-halve their current density for the follower's headroom, which brings it to 0.53%. The 16-sample mismatch run at tt in CI gave gain
-errors from -1.61% to +0.62%.
+halve their current density for the follower's headroom, which brings it to 0.53%. The
+resistor line stood at 0.35% until the pieces' mismatch was read from the model set that signoff
+simulates. With R_ref of five pieces it was 0.95%, which made the random total 1.5%, and the
+drawn pair's twenty pieces bring it to 0.49%. The 16-sample mismatch run at tt in the CI run of
+commit 13b7f1d, with the drawn pair, gave gain errors from -0.55% to +0.36%.
 
 Headroom of the amplifiers
 --------------------------
@@ -559,10 +700,11 @@ in benches/blocks/crossings.toml:
 
 Where the range leaves the supply free we take 1.62 V, because every stack of the converter
 and the amplifiers hangs from vdd, while the sink stack under isum is set by vref and does not
-see the supply. Figures come from the schematic blocks with the extracted array
-(``make crossings``, which runs ``signoff sim benches/blocks/crossings.toml v2i_dc v2i_loop tia_dc
-tia_loop tia_step array_dc driver_tran v2i_startup --out build/crossings -j 3``). Each column is
-named after the row of signoff/idac.toml whose bound applies, and a value that misses it is
+see the supply. Figures come from the schematic blocks with the extracted array and resistor
+pair, at commit 13b7f1d (``make crossings``, which runs ``signoff sim
+benches/blocks/crossings.toml v2i_dc v2i_loop tia_dc tia_loop tia_step array_dc driver_tran
+v2i_startup rpair_ratio --out build/crossings -j 3``). Each column is named after the row of
+signoff/idac.toml or signoff/idac_rpair.toml whose bound applies, and a value that misses it is
 marked. The tables below are typed by benches/blocks/crossings_table.py from the run's
 spec/values.csv (``python3 benches/blocks/crossings_table.py build/crossings/spec/values.csv``).
 
@@ -595,13 +737,13 @@ bound.
      - 0.0883
      - 0.212
      - 0.343
-     - 0.0907
-     - 0.0907
+     - 0.0908
+     - 0.0908
      - 0.262
-     - 0.091
+     - 0.0911
    * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
      - -0.0115
-     - 0.0983
+     - 0.0984
      - 0.541
      - 0.0905
      - 0.185
@@ -623,10 +765,10 @@ bound.
      - 0.0901
    * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
      - -0.0318
-     - -0.0242
+     - -0.0241
      - 0.167
-     - 0.0582
-     - 0.148
+     - 0.0585
+     - 0.149
      - 0.12
      - 0.0847
      - 0.0847
@@ -634,21 +776,21 @@ bound.
      - 0.0795
    * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
      - -0.0137
-     - 0.0872
+     - 0.0873
      - 0.4
      - 0.103
      - 0.169
      - 0.313
-     - 0.0857
-     - 0.0857
+     - 0.0858
+     - 0.0858
      - 0.268
      - 0.0841
    * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
      - -0.028
-     - 0.0319
+     - 0.032
      - 0.343
-     - 0.072
-     - 0.196
+     - 0.0719
+     - 0.197
      - 0.29
      - 0.0877
      - 0.0877
@@ -661,26 +803,26 @@ bound.
      - 0.0783
      - 0.23
      - 0.418
-     - 0.0903
-     - 0.0903
+     - 0.0904
+     - 0.0904
      - 0.168
      - 0.0936
    * - sf_cold (sf, 1.62 V, -40 C, typical)
      - -0.0341
-     - -0.0166
+     - -0.0165
      - 0.139
-     - 0.0731
+     - 0.0733
      - 0.224
-     - 0.0872
+     - 0.0873
      - 0.0881
      - 0.0881
      - 0.634
      - 0.0838
    * - sf_hot (sf, 1.62 V, 125 C, typical)
      - -0.0134
-     - 0.0998
+     - 0.0999
      - 0.379
-     - 0.0871
+     - 0.087
      - 0.254
      - 0.307
      - 0.0892
@@ -689,7 +831,7 @@ bound.
      - 0.0893
    * - fs_cold (fs, 1.62 V, -40 C, typical)
      - -0.0261
-     - 0.0129
+     - 0.013
      - 0.376
      - 0.0811
      - 0.118
@@ -700,15 +842,15 @@ bound.
      - 0.0839
    * - fs_hot (fs, 1.62 V, 125 C, typical)
      - -0.0121
-     - 0.103
+     - 0.104
      - 0.616
-     - 0.09
+     - 0.0899
      - 0.146
      - 0.397
      - 0.0881
      - 0.0881
      - 0.167
-     - 0.0892
+     - 0.0893
 
 .. list-table:: Converter loop and start-up
    :header-rows: 1
@@ -726,7 +868,7 @@ bound.
    * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
      - 80
      - 71.6
-     - 3.71
+     - 3.72
      - 0
    * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
      - 76.2
@@ -741,7 +883,7 @@ bound.
    * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
      - 76.8
      - 71.1
-     - 3.69
+     - 3.7
      - 0
    * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
      - 78.6
@@ -761,7 +903,7 @@ bound.
    * - sf_hot (sf, 1.62 V, 125 C, typical)
      - 76.7
      - 71.9
-     - 2.82
+     - 2.83
      - 0
    * - fs_cold (fs, 1.62 V, -40 C, typical)
      - 79.5
@@ -771,7 +913,7 @@ bound.
    * - fs_hot (fs, 1.62 V, 125 C, typical)
      - 88.3
      - 70.4
-     - 4.33
+     - 4.34
      - 0
 
 .. list-table:: Output amplifier
@@ -786,93 +928,93 @@ bound.
      - settling (us), <= 2
      - settling_down (us), <= 2
    * - ss_hot (ss, 1.62 V, 125 C, high)
-     - 0.0666
+     - 0.0665
      - -0.219
      - 0.349
-     - 0.167
-     - 81.9
-     - 0.514
-     - 0.512
+     - 0.166
+     - 81.7
+     - 0.513
+     - 0.511
    * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
      - -0.105
      - -0.335
      - 0.441
      - 0.134
-     - 78
-     - 0.327
+     - 77.8
+     - 0.326
      - 0.31
    * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
      - -0.4
      - -0.227
      - 0.588
      - 0.48
-     - 82.9
-     - 0.256
+     - 82.6
+     - 0.255
      - 0.254
    * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
      - -0.161
      - -0.207
      - 0.0966
-     - 0.204
-     - 77.3
-     - 0.224
-     - 0.278
+     - 0.203
+     - 77.1
+     - 0.229
+     - 0.277
    * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
      - 0.173
      - -0.23
      - 0.302
-     - 0.149
-     - 76.2
-     - 0.291
-     - 0.305
+     - 0.148
+     - 75.9
+     - 0.289
+     - 0.304
    * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
      - -0.475
      - -0.245
      - 0.272
-     - 0.205
-     - 85.7
-     - 0.402
+     - 0.204
+     - 85.4
+     - 0.401
      - 0.451
    * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
      - -0.23
      - -0.308
      - 0.491
-     - 0.154
-     - 83.8
-     - 0.559
-     - 0.517
+     - 0.153
+     - 83.6
+     - 0.557
+     - 0.516
    * - sf_cold (sf, 1.62 V, -40 C, typical)
      - -0.305
      - -0.226
      - 0.0728
-     - 0.217
-     - 79.7
-     - 0.292
+     - 0.216
+     - 79.4
+     - 0.298
      - 0.384
    * - sf_hot (sf, 1.62 V, 125 C, typical)
      - -0.0424
      - -0.24
      - 0.286
-     - 0.165
-     - 78.7
-     - 0.391
-     - 0.407
+     - 0.164
+     - 78.5
+     - 0.389
+     - 0.406
    * - fs_cold (fs, 1.62 V, -40 C, typical)
      - -0.344
      - -0.236
      - 0.3
-     - 0.191
-     - 83.4
-     - 0.319
-     - 0.353
+     - 0.19
+     - 83.1
+     - 0.318
+     - 0.352
    * - fs_hot (fs, 1.62 V, 125 C, typical)
      - 0.123
-     - -0.475
+     - -0.474
      - 0.509
-     - 0.137
-     - 82.2
-     - 0.471
-     - 0.41
+     - 0.136
+     - 82
+     - 0.469
+     - 0.409
 
 .. list-table:: Array and drivers
    :header-rows: 1
@@ -950,7 +1092,35 @@ bound.
      - 1
      - 1
 
-Every value meets the bound of the row of the same name in signoff/idac.toml.
+.. list-table:: Resistor pair
+   :header-rows: 1
+
+   * - Corner
+     - rpair_nominal (%), -0.2 to 0.2
+   * - ss_hot (ss, 1.62 V, 125 C, high)
+     - -0.00113
+   * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
+     - -0.00104
+   * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
+     - -0.000349
+   * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
+     - -0.000354
+   * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
+     - -0.00106
+   * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
+     - -0.000337
+   * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
+     - -0.00111
+   * - sf_cold (sf, 1.62 V, -40 C, typical)
+     - -0.000325
+   * - sf_hot (sf, 1.62 V, 125 C, typical)
+     - -0.00106
+   * - fs_cold (fs, 1.62 V, -40 C, typical)
+     - -0.000325
+   * - fs_hot (fs, 1.62 V, 125 C, typical)
+     - -0.00106
+
+Every value meets the bound of the row of the same name in signoff/idac.toml or signoff/idac_rpair.toml.
 
 Real-number model
 -----------------
@@ -1186,5 +1356,6 @@ which now reads the bench model_ramp. That bench runs the model's block benches 
 minutes for the model bench, and gives the same DNL and INL (0.0041 and 0.029 LSB at tt). The
 fault reads 3.77 to 3.82 LSB there. The three faults of signoff/idac.toml took 10.3 minutes
 in the clean-clone CI run of commit a890bb0, while sink_length_model still reran the model
-bench, and 1.9 minutes in that of commit 3f6359e. The README gives that run's table of bench
-times.
+bench, 1.9 minutes in that of commit 3f6359e, and 3.3 minutes in that of commit 13b7f1d, on a
+machine that ran decoder_cosim 40% slower. The README gives the latest run's table of bench
+times and what the drawn resistor pair adds to a whole-DAC run.

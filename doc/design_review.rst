@@ -256,10 +256,11 @@ A test named here as pending stands in signoff/pending until its part is built.
        signoff simulates, so R_ref of five pieces against R_fb of 55 gives 0.95% of gain
        error at 3 sigma, against the 0.35% that the budget carried.
      - Serious
-     - The budget carries 0.95%. The drawn resistor pair is where it is won back, with more
-       or longer pieces in R_ref. Not built yet.
-     - Row ``gain_error_mismatch`` (met, -1.49% worst of 32 samples at tt). rpair_gain on the
-       extracted pair, with the resistor pair, which signoff/pending lists as not built.
+     - R_ref is now two strings of ten pieces in the drawn pair idac_rpair, which brings the
+       resistor line to 0.49% at 3 sigma (σ 0.164% measured on the extracted pair).
+     - Rows ``rpair_gain`` (16 samples at tt) and ``rpair_gain_extremes`` (16 at ss_cold and
+       at ff_hot) in signoff/idac_rpair.toml, -0.38% to +0.18%; row
+       ``gain_error_mismatch`` in signoff/idac.toml.
    * - R13
      - The model settles to 0.5 LSB 0.33 to 0.35 us after a full-scale edge, while the
        transistors take 0.84 to 1.08 us, because its first-order output stage leaves out
@@ -331,10 +332,13 @@ A test named here as pending stands in signoff/pending until its part is built.
      - Extraction keeps capacitance only, so uneven jumpers or a gradient between the resistor
        pieces could never move rpair_gain while LVS passes.
      - Serious
-     - Every jumper and bus drawn under its layer's resistor marker, a nominal ratio row at
-       0.2%, a gradient measure from the drawn piece centres and a planted fault with uneven
-       jumpers. Belongs to the resistor pair. Not built yet.
-     - Those rows and the fault, with the resistor pair.
+     - Every jumper, lead and bus is drawn under its layer's resistor marker and matched by
+       LVS. A nominal ratio row holds 0.2%, and measure/gradient.py reads the strings from the
+       extracted netlist and the piece centres from the GDS for rows on a 1% gradient.
+     - Rows ``rpair_nominal`` and ``rpair_gradient_x`` and ``_y`` in
+       signoff/idac_rpair.toml. The faults jumper_detour (uneven jumpers from the map, LVS
+       passes, ``rpair_nominal`` fails) and ref_row_shift (``rpair_gradient_y`` fails) are
+       caught, and rref_short by LVS.
    * - R22
      - Supply rejection at code 255 is 22.3 to 29.2 dB at 1 MHz and 32.9 to 37.1 dB at
        100 kHz, and the converter's PMOS mirror and its cascode bias pass the ripple.

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Datasheet plots from a recorded sign-off run.
 
-The transistor DNL and INL come from the linearity bench's runs on the extracted array
-(linearity/CORNER/linearity.txt and its mismatch samples), built to 256 codes as the bench's
+The transistor DNL and INL come from the linearity bench's runs on the extracted array and
+resistor pair (linearity/CORNER/linearity.txt and its mismatch samples), built to 256 codes as the bench's
 own measure builds them. The model's curves come from the model bench's runs
 (model/CORNER/model_ramp.txt), its mismatch spread from a run of that bench with samples, and
-the steps from the settling bench on the extracted array (settling/CORNER_temp_T/settling.txt).
+the steps from the settling bench on the extracted blocks (settling/CORNER_temp_T/settling.txt).
 Each file's name says where its curves come from.
 """
 
@@ -148,7 +148,8 @@ def settling(pyplot, run, output):
         axis.set_xlabel("time from the clock edge (us)")
         axis.grid(True, linewidth=0.3)
     up.legend(fontsize=7)
-    figure.suptitle("Full-scale steps into 2 pF, transistors with the extracted array", fontsize=10)
+    figure.suptitle("Full-scale steps into 2 pF, transistors with the extracted array and resistor pair",
+                    fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -168,7 +169,7 @@ def main():
     pyplot = load_matplotlib()
     corners, samples = transistor_linearity(arguments.run)
     linearity(pyplot, corners, samples, arguments.sample_corner,
-              "DNL and endpoint INL, linearity bench on transistors with the extracted array,\n"
+              "DNL and endpoint INL, linearity bench on transistors with the extracted blocks,\n"
               f"{arguments.run_name}", arguments.output / "linearity_extracted.png")
     ramps = corner_ramps(arguments.run)
     transfer(pyplot, ramps, arguments.output / "transfer_model.png")
