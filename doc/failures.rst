@@ -105,6 +105,10 @@ Benches
   degrees less the magnitude of the unwrapped crossing phase, and a known-answer test with two
   right-half-plane poles holds it.
 
+- **Two make targets at once.** ``make crossings`` and ``make datasheet-samples`` both build
+  ``all``, whose decoder check writes build/rtl/logic.txt, and run together one truncated the
+  other's file, so the crossings target failed its check. Run such targets one after the other.
+
 Drawn array
 -----------
 
@@ -118,6 +122,20 @@ Drawn array
 - **Strap via enclosure.** The first cut of the cascode_via fault ended its met1 strap 0.075 um
   past the via, and both DRC decks flagged via.5a. The strap now ends 0.1 um past it, so the
   fault passes DRC and only LVS catches it.
+
+Resistor pair
+-------------
+
+- **Marked li below its own minimum.** The first detour drawn for the jumper_detour fault was
+  0.17 um wide, the width of plain li, and Magic flagged li.7, which asks 0.29 um of li under the
+  resistor marker. The detour is now 0.29 um wide, so the fault passes DRC and LVS and only the
+  nominal ratio row catches it.
+- **Gradient strings taken from the map.** The first gradient measure read the strings from
+  cells/rpair.py and the centres from the GDS, and signoff refused the command because it never
+  read the extracted netlist, so its figures were not the drawn circuit's. The measure now walks
+  the extracted netlist from port to port, joining nets through the wiring resistors, names each
+  piece by its schematic nets and takes only the centres from the drawing. It skips the
+  teraohm ties that signoff puts on the floating nets under the resistor markers.
 
 Dump side
 ---------

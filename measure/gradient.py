@@ -192,6 +192,8 @@ def extracted_strings(path, cell="idac_rpair"):
                 group = live.pop(name)[1] if live[name][0] == group else live.pop(name)[0]
                 if group == end:
                     break
+                if group == start:
+                    raise MeasureError(f"{path}: the {kind} string through {name} turns back")
                 onward = [other for other, ends in live.items() if group in ends]
                 if len(onward) != 1:
                     raise MeasureError(f"{path}: the {kind} string through {name} branches or ends")

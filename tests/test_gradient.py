@@ -221,6 +221,7 @@ def test_broken_or_crossed_strings_fail(netlist, tmp_path):
     cases = {
         "broken": text.replace("rj_fb2_4 fb2_4_top fb2_5_top", "rj_fb2_4 fb2_4_top fb2_4_cut"),
         "crossed": text.replace("rj_fb2_4 fb2_4_top fb2_5_top", "rj_fb2_4 fb2_4_top fb3_5_top"),
+        "looped": text.replace("rj_fb2_1 fb2_1_bottom fb2_2_bottom", "rj_fb2_1 fb2_1_bottom fb_top"),
         "unnamed": text.replace("xp_ref1_3 ref1_3_bottom ref1_3_top", "xp_ref1_3 a_1# ref1_3_top"),
         "stranger": text.replace(".ends", "m1 body body body body nfet\n.ends"),
         "unended": text.replace(".ends idac_rpair", ""),
