@@ -39,10 +39,14 @@ sim: all
 # MISMATCH
 # CI runs 16 samples at tt. These runs add 32 other samples at tt (seed 7), and 16 at each
 # extreme corner, because the sink stack is tightest when hot and the amplifier inputs when cold.
+# Every corner runs even when one fails, so the failures are recorded too, and the target then
+# fails.
 mismatch: all
-	$(SIGNOFF) sim signoff/idac.toml linearity --corner tt --samples 32 --seed 7 --out build/mismatch/tt
-	$(SIGNOFF) sim signoff/idac.toml linearity --corner ss_cold --samples 16 --out build/mismatch/ss_cold
-	$(SIGNOFF) sim signoff/idac.toml linearity --corner ff_hot --samples 16 --out build/mismatch/ff_hot
+	@status=0; \
+	$(SIGNOFF) sim signoff/idac.toml linearity --corner tt --samples 32 --seed 7 --out build/mismatch/tt || status=1; \
+	$(SIGNOFF) sim signoff/idac.toml linearity --corner ss_cold --samples 16 --out build/mismatch/ss_cold || status=1; \
+	$(SIGNOFF) sim signoff/idac.toml linearity --corner ff_hot --samples 16 --out build/mismatch/ff_hot || status=1; \
+	exit $$status
 
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of benches/blocks/crossings.toml, outside CI.

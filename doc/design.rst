@@ -209,6 +209,74 @@ The 32 samples at tt give a 3σ gain spread of 1.68% against the 1.47% of the CI
 the largest DNL rises from 0.155 to 0.209 LSB. Both are within what 16 samples let us expect
 of their spread, and every figure keeps at least 0.29 LSB, 7.5 mV and 1.5% from its limit.
 
+With the drawn resistor pair (the circuit of commit 13b7f1d), the CI run of that commit and
+``make mismatch`` gave the table below, typed the same way. One of the 32 samples at tt with
+seed 7 stopped in the simulator (doc/failures.rst, Benches), and signoff records no sample
+values for a run with a failure, so the script reads that run's samples from their run folders
+and counts the failed one. Every completed sample met every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - dnl_mismatch, worst
+     - dnl_mismatch, 3 sigma
+     - inl_mismatch, worst
+     - inl_mismatch, 3 sigma
+     - zero_scale_mismatch, worst
+     - zero_scale_mismatch, 3 sigma
+     - gain_error_mismatch, worst
+     - gain_error_mismatch, 3 sigma
+   * - tt, CI seed
+     - 16
+     - 0.195
+     - 0.125
+     - 0.315
+     - 0.179
+     - -1.32
+     - 1.83
+     - -0.548
+     - 1.01
+   * - tt, seed 7
+     - 31 of 32, 1 failed
+     - 0.204
+     - 0.101
+     - 0.252
+     - 0.134
+     - 2.77
+     - 3.79
+     - -1.01
+     - 1.42
+   * - ss_cold
+     - 16
+     - 0.233
+     - 0.146
+     - 0.365
+     - 0.209
+     - -1.33
+     - 1.85
+     - -0.692
+     - 1.19
+   * - ff_hot
+     - 16
+     - 0.162
+     - 0.105
+     - 0.272
+     - 0.15
+     - -1.24
+     - 1.81
+     - -0.561
+     - 0.862
+
+The 3σ gain spread falls from 1.37 to 1.68% to 0.86 to 1.42%, as the resistor line of the
+budget falls from 0.95% to 0.49%. DNL and INL move with the new draws of the array, within
+what 16 or 32 samples let us expect. The largest DNL is 0.233 LSB and the largest INL
+0.365 LSB, both at ss_cold, which leaves 0.27 and 0.63 LSB to the limits. The superposition
+residual of these samples exceeds its 0.02 LSB bound in 2 of the 31 at tt (0.0210 LSB at
+most) and in 6 of the 16 at ff_hot (0.0285 LSB at most), and in none at ss_cold. This is R24,
+which stays open with the work on the glitch (doc/design_review.rst).
+
 Array layout plan
 -----------------
 

@@ -359,7 +359,9 @@ A test named here as pending stands in signoff/pending until its part is built.
      - Serious
      - Trace the residual and restore margin in the circuit or the bench, never by widening the
        bound. Belongs to the work on the glitch. Not built yet.
-     - Superposition across mismatch samples, with that work.
+     - Superposition across mismatch samples, with that work. ``make mismatch`` with the drawn
+       resistor pair printed 0.0285 LSB at most at ff_hot (6 of 16 samples above the bound)
+       and 0.0210 LSB at tt (2 of 31).
    * - R25
      - CI took 44 to 54 minutes on 8 cores against an aim of 30, and its time is set by total
        CPU: linearity's 19 runs were 103 CPU-minutes, ramp_full one run of 25, and the faults

@@ -105,6 +105,16 @@ Benches
   degrees less the magnitude of the unwrapped crossing phase, and a known-answer test with two
   right-half-plane poles holds it.
 
+- **Timestep too small in one mismatch sample.** Sample 12 of ``make mismatch``'s 32 at tt
+  with seed 7 (run folder tt_sample_70012, with the drawn resistor pair) stopped at 4.011 us,
+  where the clock edge that registers code 1 ends, with ngspice's timestep too small on the
+  output loop's probe branch. Rerun alone with signoff's own spiceinit it fails at the same
+  point every time. It completes with reltol 1.1e-5 in place of 1e-5, with a largest step of
+  99 ns in place of 100 ns, with the pair's schematic in place of its extraction, or without the
+  extraction's ties on floating nets, so the failure follows the solver's step sequence rather
+  than the circuit. The 31 other samples, the CI run's 16 and the corner runs completed. The
+  linearity deck keeps its tolerances, because a changed option needs a recorded run with
+  every figure unchanged, and the sample stays in the mismatch table as failed.
 - **Two make targets at once.** ``make crossings`` and ``make datasheet-samples`` both build
   ``all``, whose decoder check writes build/rtl/logic.txt, and run together one truncated the
   other's file, so the crossings target failed its check. Run such targets one after the other.

@@ -77,16 +77,18 @@ signoff/idac_rpair.toml: rref_short by LVS, jumper_detour (one R_fb string's jum
 in the map that netlist and layout share) by the nominal ratio row, and ref_row_shift (an R_ref
 row one row too high) by the gradient row.
 
-The mismatch rows run 16 samples at tt in CI, on the extracted array. `make mismatch` adds 32
-samples at tt with another seed and 16 at each extreme corner, all on the extracted array with
-the same circuit. Every sample of every run met every row (doc/design.rst gives the 3σ spreads).
+The mismatch rows run 16 samples at tt in CI, on the extracted array and resistor pair. `make
+mismatch` adds 32 samples at tt with another seed and 16 at each extreme corner, with the same
+circuit. Every completed sample met every row. One of the 32 at tt stopped in ngspice with its
+timestep too small at a clock edge and is listed as failed (doc/failures.rst). Its deck
+completes when the solver's step sequence moves slightly. doc/design.rst gives the 3σ spreads.
 
-| Row, across mismatch | Limit | tt, CI (16) | tt, seed 7 (32) | ss_cold (16) | ff_hot (16) |
+| Row, across mismatch | Limit | tt, CI (16) | tt, seed 7 (31 of 32) | ss_cold (16) | ff_hot (16) |
 |---|---|---|---|---|---|
-| DNL | ≤ 0.5 LSB | 0.155 | 0.209 | 0.183 | 0.130 |
-| INL | ≤ 1 LSB | 0.253 | 0.252 | 0.291 | 0.218 |
-| zero scale | ±10 mV | -2.44 mV | 2.21 mV | -2.48 mV | -2.34 mV |
-| gain error | ±3% | -1.01% | -1.49% | -1.18% | -1.00% |
+| DNL | ≤ 0.5 LSB | 0.195 | 0.204 | 0.233 | 0.162 |
+| INL | ≤ 1 LSB | 0.315 | 0.252 | 0.365 | 0.272 |
+| zero scale | ±10 mV | -1.32 mV | 2.77 mV | -1.33 mV | -1.24 mV |
+| gain error | ±3% | -0.55% | -1.01% | -0.69% | -0.56% |
 
 The drawn array has its own configuration, signoff/idac_array.toml: zero DRC errors in Magic's
 full rules and the kit's KLayout deck, an LVS match of 542 transistors and 272 rail resistors,
