@@ -125,7 +125,9 @@ def taps():
     return result
 
 
-def bus_x(port, side):
+def bus_x(port):
+    """Bus centre, the top ports left of the block and the bottom ports right of it."""
+    side = -1 if port.endswith("top") else 1
     kind = "ref" if port.startswith("ref") else "fb"
     return side * BUS_X[kind]
 
@@ -138,7 +140,7 @@ def leads():
     result = []
     for string, port, side, y, x_end, end in taps():
         head_edge = x_end + side * HEAD_MET1
-        patch_edge = bus_x(port, side) - side * BUS_W / 2
+        patch_edge = bus_x(port) - side * BUS_W / 2
         x1, x2 = sorted((head_edge, patch_edge))
         result.append(Resistor(
             f"rl_{string}_{'left' if side < 0 else 'right'}", "sky130_fd_pr__res_generic_m1",
@@ -161,8 +163,7 @@ def bus_patches():
 def bus_segments():
     result = []
     for port, patches in bus_patches().items():
-        side = -1 if port.endswith("top") else 1
-        x = bus_x(port, side)
+        x = bus_x(port)
         for index, ((y1, a), (y2, b)) in enumerate(zip(patches, patches[1:])):
             bottom, top = y1 + PATCH / 2, y2 - PATCH / 2
             result.append(Resistor(

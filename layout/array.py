@@ -2,7 +2,7 @@
 import argparse
 import pathlib
 
-from drawing import CUT, Drawing, cell_script
+from drawing import CUT, Drawing, cell_script, spaced
 
 cell_array = cell_script("array")
 
@@ -31,9 +31,7 @@ BUS_W = 0.4
 
 def contact_row(width):
     """Contact centres across a diffusion of this width, at pitch 0.34."""
-    count = int((width - 0.12 - 0.17) / 0.34) + 1
-    span = (count - 1) * 0.34
-    return [-span / 2 + 0.34 * k for k in range(count)]
+    return spaced(-width / 2, width / 2, pitch=0.34, margin=0.145)
 
 
 def unit(drawing, x0, y0, sink, cascode, net=None, track=None):

@@ -25,6 +25,13 @@ def cell_script(name):
     return module
 
 
+def spaced(low, high, pitch=0.5, margin=0.3):
+    """Contact centres at the pitch, centred in the span and margin clear of its ends."""
+    count = int((high - low - 2 * margin) / pitch) + 1
+    first = (low + high) / 2 - (count - 1) * pitch / 2
+    return [first + pitch * k for k in range(count)]
+
+
 class Drawing:
     def __init__(self, name):
         self.layout = db.Layout()

@@ -2,7 +2,7 @@
 import argparse
 import pathlib
 
-from drawing import Drawing, cell_script
+from drawing import Drawing, cell_script, spaced
 
 rpair = cell_script("rpair")
 
@@ -25,13 +25,6 @@ RPM = (0.905, POLY_Y + 0.2)
 RING_W = 0.6
 RING_GAP = 2.5  # from the outer bus and from the rows
 DUMMY_STRAP_W = 1.0
-
-
-def spaced(low, high, pitch=0.5, margin=0.3):
-    """Contact centres at the pitch, centred in the span and margin clear of its ends."""
-    count = int((high - low - 2 * margin) / pitch) + 1
-    first = (low + high) / 2 - (count - 1) * pitch / 2
-    return [first + pitch * k for k in range(count)]
 
 
 def piece(drawing, x, y, contacted):
@@ -87,8 +80,7 @@ def draw():
         drawing.box("met1", x1, y1, x2, y2)
         drawing.box("met1_res", x1, y1, x2, y2)
         port = lead.b.rsplit("_", 1)[0]
-        side = 1 if port.endswith("bot") else -1
-        x = rpair.bus_x(port, side)
+        x = rpair.bus_x(port)
         y = (y1 + y2) / 2
         drawing.box("met1", x - rpair.BUS_W / 2, y1, x + rpair.BUS_W / 2, y2)
         for offset in (-0.3, 0.3):
@@ -96,8 +88,7 @@ def draw():
 
     # BUSES
     for port, patches in rpair.bus_patches().items():
-        side = 1 if port.endswith("bot") else -1
-        x = rpair.bus_x(port, side)
+        x = rpair.bus_x(port)
         bottom = patches[0][0] - rpair.PATCH / 2
         top = patches[-1][0] + rpair.PATCH / 2
         drawing.box("met2", x - rpair.BUS_W / 2, bottom, x + rpair.BUS_W / 2, top)

@@ -157,15 +157,15 @@ def extracted_strings(path, cell="idac_rpair"):
     pieces = []
     for fields in devices:
         model = next((field for field in reversed(fields) if "=" not in field), "")
-        kind = fields[0][0].lower()
-        if kind == "c":
+        letter = fields[0][0].lower()
+        if letter == "c":
             continue
-        if kind == "r" and "res_generic" in model:
+        if letter == "r" and "res_generic" in model:
             find(fields[1])
             parent[find(fields[1])] = find(fields[2])
-        elif kind == "r" and tie(model):
+        elif letter == "r" and tie(model):
             continue
-        elif kind == "x" and "res_high_po" in model:
+        elif letter == "x" and "res_high_po" in model:
             pieces.append((fields[1], fields[2]))
         else:
             raise MeasureError(f"{path}: {fields[0]} is neither a piece nor wiring")

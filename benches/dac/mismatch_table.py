@@ -35,7 +35,7 @@ def folder_values(spec):
         if not log.exists():
             failed += 1
             continue
-        printed = dict(line.split(" = ") for line in log.read_text().splitlines() if " = " in line)
+        printed = dict(line.split(" = ", 1) for line in log.read_text().splitlines() if " = " in line)
         for figure, row in FIGURES.items():
             if figure not in printed:
                 sys.exit(f"mismatch_table: {log} prints no {figure}")
