@@ -163,6 +163,9 @@ check of signoff/idac.toml took 35.3 minutes and its three faults 3.3 minutes, a
 drawn blocks' configurations took about a minute together. It gave SIGNOFF OPEN for
 signoff/idac.toml, with only the row of signoff/pending open, and SIGNOFF PASS for
 signoff/idac_array.toml and signoff/idac_rpair.toml.
+The clean-clone CI run of commit 3a56881, which only tidied the layout scripts and the
+gradient measure, gave the same values.csv, figure for figure, in all three configurations,
+the same verdicts, and took 40.4 minutes (2424 s).
 
 That is over the 30-minute aim and 11.2 minutes more than the CI run of commit 3f6359e
 (28.4 minutes), and most of the difference is the machine. decoder_cosim, which holds no part
