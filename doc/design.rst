@@ -489,8 +489,11 @@ ratio error is -0.0003% to -0.0011% over the three corners at -40 and 125 C.
 through the wiring resistors and naming each piece by its schematic nets, and places each
 piece at the centre of its drawn body in the GDS. It prints the change of R_fb / R_ref under a
 linear gradient of 1% of piece resistance across the block, in x and in y. The same
-measure, given the array's site map (``python3 -m measure.gradient array``), builds the 256
-codes from unit currents under a 1% gradient across the array.
+measure on the extracted array (bench array_gradient of signoff/idac_array.toml) places each
+unit by walking its row's marked met1 source rail from the row's pin, one resistor a site, and
+names it by the element net on its cascode's drain; it builds the 256 codes from unit currents
+under a 1% gradient across the array. One unit of seg0 traded with one of seg14 leaves 0.006 to
+0.007 LSB (tests/test_gradient.py), so the rows hold 0.005 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -525,15 +528,17 @@ codes from unit currents under a 1% gradient across the array.
    * - ``rpair_gradient_x``, ``rpair_gradient_y`` (limit ±0.01%)
      - 2e-14% and -1.3e-8%
      - same run
-   * - array under a 1% gradient, DNL and INL in x / in y
+   * - ``array_gradient_dnl_x``, ``_inl_x``, ``_dnl_y``, ``_inl_y``, the extracted array under
+       a 1% gradient (limit 0.005 LSB)
      - 0.0013 and 0.0012 / 0.0003 and 0.0003 LSB, from bin0 and the spare site
-     - ``python3 -m measure.gradient array``
+     - ``signoff run signoff/idac_array.toml``, work tree of this change (the site map is
+       unchanged since the CI run of 13b7f1d)
 
 The mismatch draws of res_high_po do not depend on the process corner, so the samples at the
 extreme corners give nearly the same ratio errors as at tt.
 
 Three planted faults guard the pair. rref_short straps one R_ref piece in met1 in the layout
-script, and LVS finds a piece, a jumper and two nets fewer. jumper_detour types the jumpers of the middle
+script, and LVS finds a piece, a jumper and two nets fewer. rfb_jumper types the jumpers of the middle
 R_fb string in cells/rpair.py as li detours 0.29 um wide and 1 um high, about 100 ohm each, so
 LVS passes on the regenerated netlist and layout, while ``rpair_nominal`` reads +0.57% to
 +0.77%. rpair_gain, at ±3%, would not have seen it. ref_row_shift types the upper R_ref row one

@@ -336,9 +336,10 @@ A test named here as pending stands in signoff/pending until its part is built.
        LVS. A nominal ratio row holds 0.2%, and measure/gradient.py reads the strings from the
        extracted netlist and the piece centres from the GDS for rows on a 1% gradient.
      - Rows ``rpair_nominal`` and ``rpair_gradient_x`` and ``_y`` in
-       signoff/idac_rpair.toml. The faults jumper_detour (uneven jumpers from the map, LVS
+       signoff/idac_rpair.toml. The faults rfb_jumper (uneven jumpers from the map, LVS
        passes, ``rpair_nominal`` fails) and ref_row_shift (``rpair_gradient_y`` fails) are
-       caught, and rref_short by LVS.
+       caught, and rref_short by LVS. Rows ``array_gradient_dnl_x`` to ``_inl_y`` in
+       signoff/idac_array.toml hold the extracted array under the same gradient.
    * - R22
      - Supply rejection at code 255 is 22.3 to 29.2 dB at 1 MHz and 32.9 to 37.1 dB at
        100 kHz, and the converter's PMOS mirror and its cascode bias pass the ripple.

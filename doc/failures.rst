@@ -136,7 +136,7 @@ Drawn array
 Resistor pair
 -------------
 
-- **Marked li below its own minimum.** The first detour drawn for the jumper_detour fault was
+- **Marked li below its own minimum.** The first detour drawn for the rfb_jumper fault was
   0.17 um wide, the width of plain li, and Magic flagged li.7, which asks 0.29 um of li under the
   resistor marker. The detour is now 0.29 um wide, so the fault passes DRC and LVS and only the
   nominal ratio row catches it.

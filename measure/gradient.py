@@ -247,6 +247,76 @@ def array_errors(sites, rail_pitch, row_pitch, axis):
     return inl, dnl
 
 
+def extracted_sites(path, rows, columns, cell="idac_array"):
+    """(row, column) to element of every unit in the extracted array.
+
+    Row r's source rail runs from port rail{r} through one marked met1 resistor a site, the
+    last column first, so a site's column is its place along that chain. A unit is the sink
+    whose gate is vbn and whose source is the site's patch, under the cascode whose gate is vcn;
+    the cascode's drain names the element. A site with no unit is the spare.
+    """
+    ports, devices = subcircuit(path, cell)
+    rails = [f"rail{row}" for row in range(rows)]
+    if not {"vbn", "vcn", *rails} <= set(ports):
+        raise MeasureError(f"{path}: {cell} has ports {' '.join(ports)}")
+    wires = {}
+    sinks = {}
+    cascodes = {}
+    for fields in devices:
+        model = next((field for field in reversed(fields) if "=" not in field), "")
+        letter = fields[0][0].lower()
+        if letter == "c" or (letter == "r" and tie(model)):
+            continue
+        if letter == "r" and "res_generic_m1" in model:
+            for a, b in ((fields[1], fields[2]), (fields[2], fields[1])):
+                wires.setdefault(a, []).append(b)
+        elif letter == "x" and "nfet" in model:
+            drain, gate, source = fields[1:4]
+            if {drain, gate, source} == {"vsub"}:
+                continue  # a dummy
+            if gate == "vbn":
+                if source in sinks:
+                    raise MeasureError(f"{path}: two sinks on {source}")
+                sinks[source] = drain
+            elif gate == "vcn":
+                if source in cascodes:
+                    raise MeasureError(f"{path}: two cascodes on {source}")
+                cascodes[source] = drain
+            else:
+                raise MeasureError(f"{path}: {fields[0]} has its gate on {gate}")
+        else:
+            raise MeasureError(f"{path}: {fields[0]} is neither a unit nor rail")
+
+    sites = {}
+    for row, rail in enumerate(rails):
+        chain, previous, net = [], None, rail
+        while True:
+            onward = [other for other in wires.get(net, []) if other != previous]
+            if not onward:
+                break
+            if len(onward) > 1:
+                raise MeasureError(f"{path}: the rail of row {row} branches at {net}")
+            previous, net = net, onward[0]
+            chain.append(net)
+        if len(chain) != columns:
+            raise MeasureError(f"{path}: the rail of row {row} has {len(chain)} sites, "
+                               f"not {columns}")
+        for place, net in enumerate(chain):
+            column = columns - 1 - place
+            if net not in sinks:
+                sites[(row, column)] = None
+                continue
+            mid = sinks.pop(net)
+            if mid not in cascodes:
+                raise MeasureError(f"{path}: the sink of row {row}, column {column} "
+                                   "has no cascode")
+            sites[(row, column)] = cascodes.pop(mid)
+    if sinks or cascodes:
+        raise MeasureError(f"{path}: units on no row's rail: "
+                           f"{', '.join(sorted(sinks) + sorted(cascodes))}")
+    return sites
+
+
 def array_figures(sites, rail_pitch, row_pitch):
     result = {}
     for axis in AXES:
@@ -263,15 +333,18 @@ def main():
     rpair.add_argument("--gds", default="build/gds/idac_rpair.gds")
     rpair.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                        help="extracted netlist holding idac_rpair (default $SIGNOFF_NETLIST)")
-    modes.add_parser("array", help="DNL and INL of the unit-sink array's site map")
+    array = modes.add_parser("array", help="DNL and INL of the extracted unit-sink array")
+    array.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                       help="extracted netlist holding idac_array (default $SIGNOFF_NETLIST)")
     arguments = parser.parse_args()
+    if not arguments.netlist:
+        raise MeasureError("no netlist: give --netlist or set SIGNOFF_NETLIST")
     if arguments.mode == "rpair":
-        if not arguments.netlist:
-            raise MeasureError("no netlist: give --netlist or set SIGNOFF_NETLIST")
         print_figures(rpair_figures(arguments.gds, arguments.netlist))
     else:
         cells = cell_script("array")
-        print_figures(array_figures(cells.site_map(), cells.RAIL_PITCH, cells.ROW_PITCH))
+        sites = extracted_sites(arguments.netlist, cells.ROWS, cells.COLUMNS)
+        print_figures(array_figures(sites, cells.RAIL_PITCH, cells.ROW_PITCH))
 
 
 if __name__ == "__main__":

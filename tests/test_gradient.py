@@ -341,6 +341,91 @@ def test_wrong_site_maps_fail():
         gradient.array_errors({}, 4.0, 15.0, "x")
 
 
+# EXTRACTED ARRAY
+
+def flat_array(sites, rows=None, columns=None):
+    """A flat netlist of the array as the extraction returns it, with dummies and capacitors."""
+    cells = gradient.cell_script("array")
+    rows = rows or cells.ROWS
+    columns = columns or cells.COLUMNS
+    ports = ([f"seg{k}" for k in range(15)] + [f"bin{k}" for k in range(4)]
+             + ["ref", "vbn", "vcn", "vsub"] + [f"rail{row}" for row in range(rows)])
+    lines = [".subckt idac_array " + " ".join(ports),
+             "X0 vsub vsub vsub vsub sky130_fd_pr__nfet_01v8 w=1.1 l=10",
+             "C0 vbn vsub 1f"]
+    for row in range(rows):
+        for column in range(columns):
+            name = sites.get((row, column))
+            if name is not None:
+                lines += [f"Xc{row}_{column} {name} vcn m{row}_{column} vsub"
+                          " sky130_fd_pr__nfet_01v8 w=2 l=1",
+                          f"Xs{row}_{column} m{row}_{column} vbn p{row}_{column} vsub"
+                          " sky130_fd_pr__nfet_01v8 w=1.1 l=10"]
+            if column < columns - 1:
+                lines.append(f"Rr{row}_{column} p{row}_{column} p{row}_{column + 1}"
+                             " sky130_fd_pr__res_generic_m1 w=2 l=3")
+        # the pin's resistor on a continuation line, as ngspice writers fold long lines
+        lines.append(f"Rp{row} rail{row}\n+ p{row}_{columns - 1} sky130_fd_pr__res_generic_m1"
+                     " w=2 l=5.5")
+    lines.append(".ends idac_array")
+    return "\n".join(lines) + "\n"
+
+
+def test_extracted_sites_are_the_site_map(tmp_path):
+    cells = gradient.cell_script("array")
+    path = tmp_path / "array.spice"
+    path.write_text(flat_array(cells.site_map()))
+    assert gradient.extracted_sites(path, cells.ROWS, cells.COLUMNS) == cells.site_map()
+
+
+def test_extracted_sites_follow_the_rail_not_the_names(tmp_path):
+    # row 0 of a 2 by 3 array typed with its rail wired backwards: the site nearest the pin is
+    # the last column whatever its nets are called
+    text = flat_array({(0, 0): "seg0", (0, 2): "bin1", (1, 1): "ref"}, rows=2, columns=3)
+    text = text.replace("rail0\n+ p0_2", "rail0\n+ p0_0")
+    path = tmp_path / "array.spice"
+    path.write_text(text)
+    assert gradient.extracted_sites(path, 2, 3) == {
+        (0, 2): "seg0", (0, 1): None, (0, 0): "bin1",
+        (1, 2): None, (1, 1): "ref", (1, 0): None}
+
+
+def test_traded_units_leave_the_map_figures(tmp_path):
+    # one unit of seg0 traded with one of seg14 in the extracted netlist moves the figures
+    cells = gradient.cell_script("array")
+    sites = cells.site_map()
+    first = next(key for key, name in sites.items() if name == "seg0")
+    last = [key for key, name in sites.items() if name == "seg14"][-1]
+    sites[first], sites[last] = "seg14", "seg0"
+    path = tmp_path / "array.spice"
+    path.write_text(flat_array(sites))
+    found = gradient.extracted_sites(path, cells.ROWS, cells.COLUMNS)
+    assert found == sites
+    traded = gradient.array_figures(found, cells.RAIL_PITCH, cells.ROW_PITCH)
+    placed = gradient.array_figures(cells.site_map(), cells.RAIL_PITCH, cells.ROW_PITCH)
+    assert max(traded.values()) > 4 * max(placed.values())
+
+
+@pytest.mark.parametrize("change, message", [
+    (("\nRr3_4 ", "\nRx p3_4 p7_7 sky130_fd_pr__res_generic_m1 w=2 l=3\nRr3_4 "), "branches"),
+    (("Rr3_4 p3_4 p3_5 sky130_fd_pr__res_generic_m1 w=2 l=3", "Rr3_4 p3_4 p3_5 1e12"),
+     "row 3 has 12 sites"),
+    (("\nXs0_0 ", "\nXs9 m0_0 vbn p0_0 vsub sky130_fd_pr__nfet_01v8 w=1.1 l=10\nXs0_0 "),
+     "two sinks"),
+    (("vcn m0_0 ", "vcn m0_0x "), "no cascode"),
+    (("C0 vbn", "Q0 vbn"), "neither a unit nor rail"),
+    ((" vcn vsub rail0", " vsub rail0"), "has ports"),
+])
+def test_wrong_extracted_arrays_fail(tmp_path, change, message):
+    cells = gradient.cell_script("array")
+    text = flat_array(cells.site_map())
+    assert change[0] in text
+    path = tmp_path / "array.spice"
+    path.write_text(text.replace(change[0], change[1], 1))
+    with pytest.raises(MeasureError, match=message):
+        gradient.extracted_sites(path, cells.ROWS, cells.COLUMNS)
+
+
 # COMMAND
 
 def measure(*arguments):
@@ -362,3 +447,22 @@ def test_command_prints_figures_or_fails(layout_rpair, netlist, tmp_path):
     done = measure("rpair", "--gds", str(tmp_path / "rpair.gds"))
     assert done.returncode != 0
     assert "netlist" in done.stderr
+
+
+def test_array_command_reads_the_extracted_netlist(tmp_path):
+    cells = gradient.cell_script("array")
+    path = tmp_path / "array.spice"
+    path.write_text(flat_array(cells.site_map()))
+    done = measure("array", "--netlist", str(path))
+    assert done.returncode == 0
+    assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == [
+        "dnl_x_lsb", "inl_x_lsb", "dnl_y_lsb", "inl_y_lsb"]
+
+    done = measure("array")
+    assert done.returncode != 0
+    assert "netlist" in done.stderr
+
+    path.write_text(flat_array(cells.site_map()).replace("Rr3_4 ", "Q3_4 "))
+    done = measure("array", "--netlist", str(path))
+    assert done.returncode != 0
+    assert "Q3_4" in done.stderr

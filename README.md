@@ -73,7 +73,7 @@ because the output amplifier's tail there is 11% above what its step bench feeds
 DNL (array_dnl) in signoff/idac_array.toml and again on the model's DNL, miller_cap on the
 output loop's phase margin, thermometer_edge by the decoder testbench, and cascode_via by LVS
 in signoff/idac_array.toml. The three faults of the resistor pair are caught in
-signoff/idac_rpair.toml: rref_short by LVS, jumper_detour (one R_fb string's jumpers lengthened
+signoff/idac_rpair.toml: rref_short by LVS, rfb_jumper (one R_fb string's jumpers lengthened
 in the map that netlist and layout share) by the nominal ratio row, and ref_row_shift (an R_ref
 row one row too high) by the gradient row.
 
@@ -92,7 +92,9 @@ completes when the solver's step sequence moves slightly. doc/design.rst gives t
 
 The drawn array has its own configuration, signoff/idac_array.toml: zero DRC errors in Magic's
 full rules and the kit's KLayout deck, an LVS match of 542 transistors and 272 rail resistors,
-and array_dnl of 0.0043 LSB at worst over the three corners on the extracted array. It is
+and array_dnl of 0.0043 LSB at worst over the three corners on the extracted array. Its
+gradient rows hold the DNL and INL that a 1% linear gradient of unit current across the
+extracted array leaves to 0.005 LSB: 0.0013 LSB in x and 0.0003 LSB in y. It is
 27,995 um² (101.8 by 275 um, doc/array.png).
 
 The drawn resistor pair has its own configuration, signoff/idac_rpair.toml: zero DRC errors in
