@@ -11,7 +11,7 @@ include rtl/decoder.mk
 
 # GENERATED NETLISTS
 RAMP_FULL_DECKS := $(foreach index,0 1 2 3,benches/dac/ramp_full_$(index).sp)
-DAC_DECKS := $(RAMP_FULL_DECKS) $(addprefix benches/dac/,ramp.sp linearity.sp model_codes.sp)
+DAC_DECKS := $(RAMP_FULL_DECKS) $(addprefix benches/dac/,ramp.sp linearity.sp superposition.sp model_codes.sp)
 netlists: cells/idac_array.sp cells/idac_rpair.sp $(DAC_DECKS) benches/blocks/unit_pair.sp
 
 cells/idac_array.sp: cells/array.py
@@ -43,9 +43,9 @@ sim: all
 # fails.
 mismatch: all
 	@status=0; \
-	$(SIGNOFF) sim signoff/idac.toml linearity --corner tt --samples 32 --seed 7 --out build/mismatch/tt || status=1; \
-	$(SIGNOFF) sim signoff/idac.toml linearity --corner ss_cold --samples 16 --out build/mismatch/ss_cold || status=1; \
-	$(SIGNOFF) sim signoff/idac.toml linearity --corner ff_hot --samples 16 --out build/mismatch/ff_hot || status=1; \
+	$(SIGNOFF) sim signoff/idac.toml linearity superposition --corner tt --samples 32 --seed 7 --out build/mismatch/tt || status=1; \
+	$(SIGNOFF) sim signoff/idac.toml linearity superposition --corner ss_cold --samples 16 --out build/mismatch/ss_cold || status=1; \
+	$(SIGNOFF) sim signoff/idac.toml linearity superposition --corner ff_hot --samples 16 --out build/mismatch/ff_hot || status=1; \
 	exit $$status
 
 # CROSSINGS

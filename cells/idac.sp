@@ -10,7 +10,7 @@ xarray seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13
 + rail0 rail1 rail2 rail3 rail4 rail5 rail6 rail7 rail8 rail9 rail10 rail11 rail12 rail13 rail14 rail15
 + idac_array
 xrails rail0 rail1 rail2 rail3 rail4 rail5 rail6 rail7 rail8 rail9 rail10 rail11 rail12 rail13 rail14 rail15
-+ vsub vblocks vdrivers vss idac_rails
++ vsub vblocks vdrivers vtia vss idac_rails
 
 * SWITCH DRIVERS
 xdrive_seg0 therm0 clk rst_n seg0 isum dump vdd vdrivers idac_driver units=16
@@ -37,11 +37,12 @@ cw_isum isum vblocks 150f
 * DUMP SIDE
 * Holds the off elements at vref, so their cascode drains do not swing when they are
 * steered into isum. It draws nothing from vref.
-xdump vdd vblocks vref itail dump idac_dump
+xdump vdd vblocks vref itail dump copy idac_dump
 cw_dump dump vblocks 150f
 
 * OUTPUT AMPLIFIER
-xtia vdd vblocks vref isum out itail fb idac_tia
+* It sinks a copy of the dump follower's current from out, through the gate line copy.
+xtia vdd vtia vref isum out itail fb copy idac_tia
 
 * RESISTOR PAIR
 * R_ref returns to the block ground as before, and the pieces lie over the substrate, which is

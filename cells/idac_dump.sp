@@ -1,4 +1,4 @@
-.subckt idac_dump vdd vss vref bias dump
+.subckt idac_dump vdd vss vref bias dump copy
 
 * BIAS
 * bias is the gate line of the output amplifier's bias diode, 0.5 uA per square at tt, so
@@ -32,7 +32,13 @@ xcc zc gate sky130_fd_pr__cap_mim_m3_1 w=32 l=32          $ 2 pF, 3 to 7 MHz cro
 * Sources every element current on the dump side, 0 to 127.5 uA, so it adds only the
 * sink's 10 uA to the supply. lvt and wide, so its gate stays below the load's ceiling
 * at ss, -40 C and 1.62 V.
-xfol vdd gate dump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfol copy gate dump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* COPY DIODE
+* The follower draws its current through this diode, whose gate line copy takes it to the
+* output amplifier's copy. lvt and short, so the follower keeps 0.1 V over V_DSsat at code 0
+* when slow and cold.
+xpd copy copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * WIRE ESTIMATES
 cw_tail tail vss 5f

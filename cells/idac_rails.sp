@@ -1,4 +1,4 @@
-.subckt idac_rails rail0 rail1 rail2 rail3 rail4 rail5 rail6 rail7 rail8 rail9 rail10 rail11 rail12 rail13 rail14 rail15 vsub vblocks vdrivers vss
+.subckt idac_rails rail0 rail1 rail2 rail3 rail4 rail5 rail6 rail7 rail8 rail9 rail10 rail11 rail12 rail13 rail14 rail15 vsub vblocks vdrivers vtia vss
 
 * ROW RUNS
 * Each row pin sits at the drawn array's right-hand edge. From there a met2 run, 3 um wide,
@@ -24,5 +24,9 @@ rrow15 rail15 vss sky130_fd_pr__res_generic_m2 w=3 l=132.5
 * OTHER BRANCHES
 rsub vsub vss sky130_fd_pr__res_generic_m2 w=3 l=100
 rblocks vblocks vss sky130_fd_pr__res_generic_m3 w=5 l=200
+* The output amplifier and the dump current's copy return on a run of their own, so the
+* code-dependent part of their current does not move the ground of R_ref, the bias and the
+* converter.
+rtia vtia vss sky130_fd_pr__res_generic_m3 w=5 l=200
 rdrivers vdrivers vss sky130_fd_pr__res_generic_m3 w=5 l=150
 .ends idac_rails

@@ -1,36 +1,80 @@
-.subckt idac_tia vdd vss vref isum out itail fb
+.subckt idac_tia vdd vss vref isum out itail fb copy
 
 * BIAS MIRROR
-* One density for diode, tail, load and clamp reference, about 0.5 uA per square at tt,
+* One density for diode, tail, load and the bias branches, about 0.5 uA per square at tt,
 * so the tail keeps its V_DSsat near 0.1 V when slow and cold.
 xbias itail itail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ 10 uA from the bias block
 xtail tail itail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58     $ 45 uA, 4.5x
-xload out itail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58  $ 18x, about 180 uA, sources full scale
-xcref cmp itail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=1 ad=9.86 as=9.86 pd=68.58 ps=68.58      $ 17 uA clamp threshold
+xload out itail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58  $ 18x, 180 uA: full scale, the dump keep-alive and 42 uA for the second stage
 
 * INPUT PAIR
-* Each device sits in its own n-well tied to the tail.
-xinp n1 vref tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ 150 um^2, 3.8 mV offset at 3 sigma
-xinm nd isum tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ V_SG 0.80 V when slow and cold
+* Each device sits in its own n-well tied to the tail. The drains fold into NMOS sinks, so
+* the pair keeps 0.5 V of V_SD when fast and hot, where the tail sits at 1.0 V.
+xinp fold_a vref tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ 150 um^2, 3.8 mV offset at 3 sigma
+xinm fold_b isum tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ V_SG 0.80 V when slow and cold
 
-* LOAD MIRROR
-* Moderate inversion keeps both pair drains near 0.58 V when fast and hot, where the tail
-* sits at 1.0 V and the pair needs 0.2 V of V_SD.
-xmd nd nd vss vss sky130_fd_pr__nfet_01v8 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ 144 um^2, 1.7 mV input offset at 3 sigma
-xmo n1 nd vss vss sky130_fd_pr__nfet_01v8 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* BIAS LINES
+* vbf sets the folding sinks, vcasn their cascodes. vcasp is two diodes below vdd, replicas of
+* the mirror and of its cascode, so the mirror's output device sits at the diode's own V_SD
+* at every corner and the mirror adds no systematic offset.
+xbfs vbf itail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ 5 uA
+xbfd vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcns vcasn itail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ 5 uA
+xcnd vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ strong inversion, folding nodes 0.1 V over V_DSsat at both extremes
+xcps vcasp vbf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ 5 uA
+xcpd1 cpm cpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58          $ replica of xpb, a little below its density so xcps keeps its V_DS when slow and cold
+xcpd2 vcasp vcasp cpm vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58    $ replica of xpac, well on vdd as xpac's
+
+* FOLDED CASCODE
+* Each sink carries its side of the pair and 14 to 16 uA more, which the cascodes pass on.
+* Cascodes on both sides of n1 raise the loop's DC gain to 78 to 86 dB, so the summing node
+* moves by some 20 uV from code 0 to 255 where the first circuit's moved by 2.2 mV when fast
+* and hot; that movement's bend was the superposition residual when hot.
+xfa fold_a vbf vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58   $ 6.5x vbf, 37 uA
+xfb fold_b vbf vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xca n1 vcasn fold_a vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcb pg vcasn fold_b vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpa ua pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ wide, so its cascode keeps 0.19 V over V_DSsat when slow and cold
+xpb pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpac n1 vcasp ua vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * SECOND STAGE
-xcs out n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ V_GS at 180 uA within 20 mV of the mirror
+* With the dump current's copy below, the stage carries a near-constant 21 to 66 uA at
+* every code. Standard V_T keeps n1 0.1 V over the folding cascode's floor when fast and hot.
+xcs out n1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* COMPENSATION
-xrz n1 zc vss sky130_fd_pr__res_high_po w=1.41 l=9.65   $ 2.5 kOhm, above 1/gm of the second stage at full scale
-xcc zc out sky130_fd_pr__cap_mim_m3_1 w=70 l=70         $ 9.8 pF, 4 MHz crossover
+* COMPENSATION AND SUMMING NODE
+* The compensation capacitor returns from out into the folding node fold_a, the cascode's
+* low-impedance source, and reaches n1 through the cascode. Its current then cannot pass
+* from n1 to out ahead of the second stage, so there is no right-half-plane zero, and the
+* output pole moves further out than with a Miller capacitor on n1: 93 to 97 degrees with
+* the summing-node capacitor's pole, where a 14.4 pF Miller capacitor left 57.
+xrz fold_a zc vss sky130_fd_pr__res_high_po w=1.41 l=9.65   $ 2.5 kOhm in series with the capacitor
+xcc zc out sky130_fd_pr__cap_mim_m3_1 w=70 l=70             $ 9.8 pF, 2.9 to 5.1 MHz crossover
+xcin isum vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7      $ 3 pF: isum rises at 40 mV/ns on a full-scale step down, slow enough for the copy to follow
+
+* DUMP CURRENT COPY
+* The dump follower's drain current (full scale less the summing-node current, plus the dump
+* keep-alive) is mirrored and sunk from out, so out carries a constant load at every code and
+* on a step moves the right way within nanoseconds. copy is the gate line of the PMOS diode
+* in the follower's drain. Half the current crosses to the NMOS side to save supply current.
+* Both NMOS devices sit under cascodes at one V_DS, so they can be short and fast, and the
+* copy sinks through a cascode: its output resistance no longer loads out with the code.
+xpc cg copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ half of the 40 um diode
+xnd cmd cg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xndc cg cb cmd vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnc cm cg vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ 2x, V_DS 0.1 V over V_DSsat at code 0 at every corner
+xncc out cb cm vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcbs cb itail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ 5 uA
+xcbd cb cb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ cascode gates near 1.0 V
 
 * SUMMING NODE CLAMP
-* Half the isum-side pair current is compared with 17 uA. Only the excess flows in the
-* diode, and the clamp sources 30 times that into isum, so it is off at every settled code.
-xccopy cmp nd vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ half the isum-side current
-xcdiode cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ standard Vth, so no leakage when hot
+* A copy of the isum-side branch current is compared with about 1 uA from vbf. When isum falls far
+* enough that the pair starves that branch, the deficit flows in the diode and the clamp
+* sources 30 times it into isum, so it is off at every settled code.
+xsense cmp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ half the isum-side branch
+xcref cmp vbf vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18        $ threshold, a fifth of vbf's diode
+xcdiode cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ standard V_T, so no leakage when hot
 xclamp isum cmp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ 30x the excess
 
 * FEEDBACK
@@ -40,9 +84,9 @@ vloop_out out fb 0   $ loop-gain probe
 * WIRE ESTIMATES
 cw_tail tail vss 10f
 cw_n1 n1 vss 5f
-cw_nd nd vss 5f
 cw_itail itail vss 20f
 cw_fb fb vss 20f
 cw_cmp cmp vss 5f
+cw_copy cg vss 5f
 
 .ends idac_tia

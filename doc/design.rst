@@ -274,8 +274,9 @@ budget falls from 0.95% to 0.49%. DNL and INL move with the new draws of the arr
 what 16 or 32 samples let us expect. The largest DNL is 0.233 LSB and the largest INL
 0.365 LSB, both at ss_cold, which leaves 0.27 and 0.63 LSB to the limits. The superposition
 residual of these samples exceeds its 0.02 LSB bound in 2 of the 31 at tt (0.0210 LSB at
-most) and in 6 of the 16 at ff_hot (0.0285 LSB at most), and in none at ss_cold. This is R24,
-which stays open with the work on the glitch (doc/design_review.rst).
+most) and in 6 of the 16 at ff_hot (0.0285 LSB at most), and in none at ss_cold. This was
+R24, which the output amplifier of the section Output amplifier: folded cascode and dump copy
+closes; these figures are from the first output amplifier.
 
 Array layout plan
 -----------------
@@ -643,6 +644,87 @@ stays 3.3 LSB high at 400 ns and reaches 0.5 LSB at 0.85 us at tt, 27 C. A stiff
 would shorten this tail. We keep the present drive, because the worst case leaves 0.92 us of
 the 2 us limit.
 
+Output amplifier: folded cascode and dump copy
+----------------------------------------------
+
+The section above describes the first output amplifier. The present one keeps its input pair,
+bias mirror, 180 uA load and summing-node clamp, and changes four things, for the full-scale
+glitch (R14) and for superposition when hot (R24).
+
+**Why the residual grew when hot.** Each block of a scratch copy of the superposition bench
+was replaced by an ideal one at ff_hot (extracted array and pair, the other blocks from their
+schematics). With an ideal output amplifier and an ideal dump buffer the residual fell from
+0.018 LSB to 2e-6 LSB, so the array, converter and drivers add nothing. The first amplifier's
+first stage had a DC gain near 55 at ff, 125 C (gm 0.22 mS of the pair against 4 to 5 uS at
+n1, most of it the pair's own output conductance, which changed with n1). Its second stage
+carried 208 uA at code 0 and 51 uA at code 255, so n1 moved from 0.578 V to 0.456 V and isum
+from 0.5999 V to 0.5976 V, on a curve: code 255 then sat lower than code 240 with the binary
+steps of codes 1 to 8 added (+0.034 LSB). The same second-stage current returned through
+rblocks, the ground run of R_ref, the bias and the converter, whose 0.3 mV of change with the
+code moved the reference current (-0.015 LSB). A stiff rblocks alone raised the residual to
+0.033 LSB. At tt and ss_cold the first stage's gain is higher and the residual stayed near
+0.013 and 0.011 LSB.
+
+**The changes.**
+
+* A folded-cascode first stage: the pair's drains fold into NMOS sinks that carry 14 to
+  16 uA more than the pair, NMOS cascodes pass that on, and an lvt PMOS mirror with a cascode
+  on its output side loads n1. The mirror's cascode gate is two diodes below vdd, replicas of
+  the mirror device and of its cascode, so the output device sits near the diode's own V_SD
+  at every corner and the systematic offset stays within 1.4 mV. The DC loop gain is 78 to
+  86 dB (``tia_loop``), and isum moves by some 20 uV from code 0 to 255 at ff_hot, where it
+  moved by 2.2 mV.
+* A copy of the dump current, sunk from out. The dump follower's drain current is full scale
+  less the summing-node current, plus the dump keep-alive, so with its copy drawn from out
+  the output stage carries a near-constant current at every code (21 to 66 uA over the
+  corners, against 51 to 208 uA), and on a full-scale step out is pushed the right way
+  within nanoseconds. The follower draws through a PMOS diode in idac_dump, whose gate line
+  copy reaches idac_tia. Half the current crosses to the NMOS side, and both NMOS devices sit
+  under cascodes at one V_DS, so they can be 0.25 um long and fast while their ratio holds;
+  the output sinks through its cascode, so it no longer loads out with the code, the failure
+  of the third attempt (doc/failures.rst).
+* 3 pF on isum. A zero-delay ideal copy still left 3.1 LSB at ff, 125 C, because the
+  follower's current rises only as the dump node dips, so the copy lags isum's rise of some
+  0.25 V/ns. With 3 pF, isum rises at about 40 mV/ns and the copy keeps up.
+* Cascode compensation. The 9.8 pF capacitor returns from out into the folding node fold_a
+  through the 2.5 kOhm piece, so its current reaches n1 through the cascode and cannot pass
+  ahead of the second stage. A 14.4 pF Miller capacitor on n1, which the summing-node
+  capacitor's pole needed, left 56.5 degrees at ff, 125 C and slowed settling to 1.58 us at
+  ss_cold, 125 C; the cascode compensation gives 93 to 97 degrees and the first circuit's
+  settling times.
+* A return run of its own. idac_tia, with the copy, returns through rtia, a second run like
+  rblocks, so the code-dependent part of its current no longer moves the ground of R_ref.
+
+The supply current at code 0 rises by some 120 uA (the copy's NMOS half and the folded
+branches), to 0.63 mA at tt and 0.71 mA at ff, 27 C, against the 0.8 mA limit.
+
+.. list-table:: Output amplifier with folded cascode and dump copy (extracted array and pair)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - superposition residual, no mismatch, tt / ss_cold / ff_hot
+     - -0.0009 / +0.0001 / -0.0041 LSB (first circuit 0.013 / 0.011 / 0.018)
+     - ``signoff sim signoff/idac.toml superposition --samples 0``, work tree of this change,
+       Miller-compensated cut
+   * - superposition residual, 16 mismatch samples at ff_hot
+     - -0.0066 to -0.0021 LSB (first circuit up to 0.0285 LSB)
+     - ``signoff sim signoff/idac.toml superposition --corner ff_hot --samples 16``, work
+       tree of this change
+   * - full-scale steps, backward excursion, every corner at -40, 27 and 125 C
+     - 0.72 LSB at most (ss_cold, 125 C); the first circuit 11.0 LSB
+     - ``signoff sim signoff/idac.toml settling --corner ss_cold,ff_hot`` and CI
+   * - phase margin, output loop
+     - 92.7 to 96.9 degrees, crossover 2.9 to 5.1 MHz
+     - ``stability`` at ss_cold and ff_hot, -40 to 125 C, work tree of this change
+   * - amplifier alone: phase margin, DC loop gain
+     - 94.1 to 95.7 degrees, 78.9 to 86.4 dB
+     - ``signoff sim signoff/idac.toml tia_loop``
+   * - margins, amplifier and dump buffer, every corner at -40 and 125 C
+     - tail 0.132 V, second stage 0.164 V, dump buffer 0.105 V
+     - ``signoff sim signoff/idac.toml tia_dc dump_dc``
+
 Drivers and timing
 ------------------
 
@@ -742,8 +824,10 @@ command with ``ramp``, and at tt from the same bench before the extracted array 
 in. With the dump node held, the carry ramp moves backwards by a
 small fraction of an LSB, where the first circuit moved 1.78 LSB at 127 to 128. The full-scale
 steps still move backwards for about 3 ns, because the output amplifier answers isum's move a
-few nanoseconds late (doc/failures.rst), so the row ``settling_backward`` is unmet. The first
-circuit's upward step read 13.6 LSB at tt, 27 C on the same measure.
+few nanoseconds late (doc/failures.rst). The first circuit's upward step read 13.6 LSB at tt,
+27 C on the same measure. These figures are those of the first output amplifier; the present
+one moves backwards by 0.72 LSB at most (section Output amplifier: folded cascode and dump
+copy), and ``settling_backward`` is met.
 
 The supply row reads 0.512, 0.473 and 0.571 mA at tt, ss_cold and ff_hot (``signoff sim
 signoff/idac.toml supply --corner tt,ss_cold,ff_hot``, with the extracted array), against

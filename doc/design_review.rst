@@ -274,10 +274,13 @@ A test named here as pending stands in signoff/pending until its part is built.
      - A full-scale step moves out the wrong way for about 3 ns, by up to 11.6 LSB on the way
        down at ff, 125 C, from raw waveforms.
      - Serious
-     - Three attempts are recorded in doc/failures.rst. A copy of the dump current that keeps
-       the loop gain independent of the code is the next, with the work on the glitch.
-     - Row ``settling_backward``, open and listed in signoff/pending; row
-       ``superposition``.
+     - The fourth attempt, kept: a cascoded copy of the dump current sunk from out, 3 pF on
+       isum, a folded-cascode first stage with cascode compensation, and the amplifier's
+       return on a run of its own (doc/design.rst, Output amplifier: folded cascode and dump
+       copy; doc/failures.rst, Dump side).
+     - Rows ``settling_backward`` (met, 0.72 LSB at most), ``settling``, ``settling_down``
+       and ``pm_output`` at every corner at -40, 27 and 125 C, and ``superposition`` and
+       ``superposition_mismatch``, in the CI run.
    * - R15
      - The datasheet's DNL and INL curves came from the real-number model, while the
        signed-off figures come from the transistor linearity bench.
@@ -358,11 +361,14 @@ A test named here as pending stands in signoff/pending until its part is built.
      - At ff_hot with 16 mismatch samples the superposition residual reached 0.026 LSB, four
        samples above the 0.02 LSB bound, while CI judges it without mismatch.
      - Serious
-     - Trace the residual and restore margin in the circuit or the bench, never by widening the
-       bound. Belongs to the work on the glitch. Not built yet.
-     - Superposition across mismatch samples, with that work. ``make mismatch`` with the drawn
-       resistor pair printed 0.0285 LSB at most at ff_hot (6 of 16 samples above the bound)
-       and 0.0210 LSB at tt (2 of 31).
+     - Traced with ideal blocks in a scratch copy: the first stage's gain near 55 when hot
+       let isum follow the second stage's current on a curve, and that current moved the
+       ground of R_ref. Closed in the circuit by a folded-cascode first stage and a return run
+       of the amplifier's own (doc/design.rst); the bound is unchanged.
+     - Row ``superposition_mismatch``, 16 samples at tt and at ff_hot, on the bench
+       superposition, in the CI run; ``make mismatch`` prints it at tt, ss_cold and ff_hot.
+       Before the change ``make mismatch`` printed 0.0285 LSB at most at ff_hot (6 of 16
+       samples above the bound) and 0.0210 LSB at tt (2 of 31).
    * - R25
      - CI took 44 to 54 minutes on 8 cores against an aim of 30, and its time is set by total
        CPU: linearity's 19 runs were 103 CPU-minutes, ramp_full one run of 25, and the faults
@@ -388,9 +394,10 @@ A test named here as pending stands in signoff/pending until its part is built.
      - The superposition failures are at ff_hot with mismatch, while CI's samples run at tt, so
        a change that pushed the sampled residual at ff_hot to 0.03 LSB would pass.
      - Serious
-     - A short superposition deck with a row across 16 samples at ff_hot as well as tt.
-       Belongs to the work on the glitch. Not built yet.
-     - That row, with that work.
+     - benches/dac/superposition.sp (codes 0, 1, 2, 4, 8, 240 and 255) with the row
+       ``superposition_mismatch`` across 16 samples at tt and ff_hot. Its nominal figure
+       agrees with the linearity bench's within 6e-6 LSB at ff_hot.
+     - That row in the CI run, on which the glitch's fourth attempt was judged.
    * - R28
      - A ramp-down from code 255 in CI would take as long as ramp_full, and an en that resets
        the decoder at once would step out from 1.30 V to 0 V.

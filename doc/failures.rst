@@ -177,7 +177,42 @@ Dump side
   resistance and change the loop gain with the code, so superposition_lsb went to -0.032 LSB
   at tt and -0.097 at ff_hot (DNL 0.080 and INL 0.171 LSB there) and zero scale to -2.8 mV.
   With long mirrors the copy came too late and the excursion went back to 6.0 LSB. These runs
-  used scratch copies of the netlist. ``settling_backward`` stays open in signoff/pending.
+  used scratch copies of the netlist.
+
+  The fourth attempt, kept, cascoded the copy and changed the amplifier around it
+  (doc/design.rst, Output amplifier: folded cascode and dump copy). A cascoded copy alone, on
+  the first circuit's amplifier, still gave -0.076 LSB of superposition residual at ff_hot,
+  because the residual did not come from the copy's output resistance: the first stage's gain
+  near 55 when hot let isum follow the second stage's current and V_DS, and the copy's own
+  error at its low currents (near code 255) bent that path further. A zero-delay ideal copy
+  left 3.1 LSB at ff, 125 C, because the follower's current rises only as the dump node dips,
+  so the copy lags isum's rise; 3 pF on isum slows that rise to about 40 mV/ns. The circuit
+  kept has a folded-cascode first stage, a 3 pF summing-node capacitor, a copy whose NMOS
+  devices are short under cascodes, the compensation capacitor returned to the folding node,
+  and the amplifier's return on its own run. Its full-scale steps move backwards by 0.72 LSB
+  at most (ss_cold, 125 C) over the three corners at -40, 27 and 125 C, and
+  ``settling_backward`` is met. The runs of the attempt used scratch copies of the netlist
+  with the extracted array, each at one corner.
+- **Superposition residual when hot.** The residual reached 0.018 LSB at ff_hot without
+  mismatch and up to 0.0285 LSB across mismatch samples, against a 0.02 LSB bound. Replacing
+  each block of a scratch copy by an ideal one traced it: with an ideal output amplifier and
+  an ideal dump buffer it fell to 2e-6 LSB. The output amplifier's first stage had a gain near
+  55 at ff, 125 C, so isum sat 2.2 mV lower at code 255 than at code 0 as n1 moved 122 mV with
+  the second stage's current, on a curve rather than a line (+0.034 LSB). The second stage's
+  current, 180 uA at code 0 and 52 uA at code 255, also returned on the ground run of R_ref,
+  the bias and the converter, and its 0.3 mV of drop moved the reference current with the code
+  (-0.015 LSB). The two partly cancelled. The folded-cascode first stage and a return run of
+  the amplifier's own removed both, and the residual is -0.004 LSB at ff_hot and at most
+  0.0066 LSB in magnitude across 16 mismatch samples there.
+- **A node name used twice, again.** The first folded-cascode cut named its isum-side
+  folding node ``fb``, which is already the amplifier's port to R_fb. The operating point
+  came out with isum near 0 V and n1 at vdd. Renamed ``fold_b``, the stage biased as planned.
+- **A planted fault that compensated better.** The first cut of the compensation fault for
+  the new amplifier tied the Miller branch to the folding node fold_a instead of n1. The
+  phase margin rose to 104 degrees at tt, because that is cascode compensation: the
+  capacitor's current reaches n1 through the cascode and never passes ahead of the second
+  stage. The circuit now uses it, with 9.8 pF in place of 14.4 pF, and the fault
+  (compensation_branch) puts both ends of the branch on out, which leaves -78 degrees.
 - **A 1 us grid hides a 20 ns excursion.** The ramp decks linearize out to a 1 us grid before
   writing it, so an excursion between samples could not be measured. They now also write the
   simulator's own time steps (ramp_raw.txt, at most 5 ns apart), and measure/ramp.py refuses a
@@ -220,6 +255,20 @@ Model, decoder bench and flow
   ss_cold, over its 0.02 LSB bound, because the output amplifier then carries less current
   there. The wide sink was kept, and model_halfway reads 17 ns at ss_cold against its 20 ns
   bound.
+- **Model half-way crossing off by 65 ns with the new output amplifier.** With the folded
+  cascode and the dump copy, tia_step (an ideal current step into isum) gave a slew of
+  1.7 V/us at ss_cold and 4.1 V/us at ff_hot, where the whole circuit slews at about 3 V/us
+  at every corner, and model_halfway read +65 and -31 ns. The new amplifier's step is shaped
+  by its neighbours: the copy follows the dump buffer's follower, and the array's current
+  sags while the step kicks vbn and vcn, which an ideal source cannot do. A stand-in sink of
+  the unit's size 255 times with the real dump buffer, and a slew taken through the 20% and
+  50% points (the step is fast to about 30% and slower after), still left -21 ns at ff_hot,
+  because the stand-in's stiff vbn did not sag. tia_step now holds the converter, bias,
+  extracted array, rails, dump buffer and resistor pair of idac_core and switch pairs of the
+  drivers' sizes, without the drivers and the decoder. Its tau from 10 to 1 LSB of error
+  then read the bias's own recovery (214 to 234 ns), and the first-order model came 26 to
+  48 ns late. tau is now taken from 50 to 10 LSB of error, the amplifier's approach, and the
+  tail below some 5 LSB stays out of the model (R13, R20).
 - **Block decks failed after a reset outside sign-off.** tia_step, run by the model bench with
   a plain ngspice start-up, stopped after ``alterparam`` and ``reset`` with "could not find a
   valid modelname". The bench now runs every deck with the start-up file that sign-off gives

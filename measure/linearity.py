@@ -10,6 +10,7 @@ SEGMENT = 16
 BINARY_CODES = (1, 2, 4, 8)
 SEGMENT_CODES = tuple(range(16, 241, 16))
 MEASURED_CODES = (0,) + BINARY_CODES + SEGMENT_CODES + (255,)
+SUPERPOSITION_CODES = (0,) + BINARY_CODES + (240, 255)
 
 
 def ideal_lsb(vref):
@@ -60,12 +61,26 @@ def worst(values):
     return max(values, key=abs)
 
 
+def superposition_residual(voltages):
+    """Code 255 built from code 240 and the four binary steps, less code 255 as measured, in the
+    LSB of the built transfer. It bounds what building all 256 codes from the measured ones
+    can miss, because it is the one code that is both built and measured."""
+    missing = [code for code in SUPERPOSITION_CODES if code not in voltages]
+    if missing:
+        raise MeasureError(f"codes not measured: {missing}")
+    zero = voltages[0]
+    built = voltages[240] + sum(voltages[code] - zero for code in BINARY_CODES)
+    lsb = (built - zero) / (CODES - 1)
+    if lsb <= 0:
+        raise MeasureError(f"full scale is not above zero scale (LSB {lsb:.3g} V)")
+    return (built - voltages[255]) / lsb
+
+
 def figures(voltages, vref):
     output = all_codes(voltages)
     inl, dnl, lsb = endpoint_errors(output)
     ideal = ideal_lsb(vref)
     full_scale = voltages[255] - voltages[0]
-    residual = (output[255] - voltages[255]) / lsb
     return {
         "dnl_lsb": abs(worst(dnl)),
         "inl_lsb": abs(worst(inl)),
@@ -74,7 +89,7 @@ def figures(voltages, vref):
         "zero_mv": (voltages[0] - vref) * 1e3,
         "gain_pct": (full_scale / (255 * ideal) - 1) * 100,
         "lsb_mv": lsb * 1e3,
-        "superposition_lsb": residual,
+        "superposition_lsb": superposition_residual(voltages),
     }
 
 

@@ -21,7 +21,7 @@ xarray seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13
 + rail0 rail1 rail2 rail3 rail4 rail5 rail6 rail7 rail8 rail9 rail10 rail11 rail12 rail13 rail14 rail15
 + idac_array
 xrails rail0 rail1 rail2 rail3 rail4 rail5 rail6 rail7 rail8 rail9 rail10 rail11 rail12 rail13 rail14 rail15
-+ vsub 0 0 0 idac_rails
++ vsub 0 0 0 0 idac_rails
 
 * every element held at the summing-node voltage less a closed switch
 vseg0 seg0 0 {vref-0.02}

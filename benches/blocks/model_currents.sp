@@ -19,9 +19,9 @@ xarray seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13
 + rail0 rail1 rail2 rail3 rail4 rail5 rail6 rail7 rail8 rail9 rail10 rail11 rail12 rail13 rail14 rail15
 + idac_array
 xrails rail0 rail1 rail2 rail3 rail4 rail5 rail6 rail7 rail8 rail9 rail10 rail11 rail12 rail13 rail14 rail15
-+ vsub vblocks vdrivers 0 idac_rails
-xdump vdd vblocks vref itail dump idac_dump
-xtia vdd vblocks vref isum out itail fb idac_tia
++ vsub vblocks vdrivers vtia 0 idac_rails
+xdump vdd vblocks vref itail dump copy idac_dump
+xtia vdd vtia vref isum out itail fb copy idac_tia
 xrpair rtop vblocks fb isum vsub idac_rpair
 cload out 0 2p
 

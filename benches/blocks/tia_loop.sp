@@ -10,7 +10,13 @@ rreference vref_source vref 100
 * The bias sink and the array current are rescaled below by the corner's own piece resistance,
 * because both follow vref/R_ref in the whole circuit.
 ibias itail 0 10u
-isink isum 0 0
+isink isink_node 0 0
+* The dump follower draws full scale and its 10 uA keep-alive less the summing-node current
+* through the copy diode, as in idac_dump; vkeep holds those two, in volts, for bcopy.
+vkeep kfs 0 0
+vsense isum isink_node 0
+bcopy copy 0 i=v(kfs)-i(vsense)
+xpd copy copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 cisum isum 0 1.5p
 cload out 0 2p
 
@@ -21,7 +27,7 @@ xpiece piece 0 0 sky130_fd_pr__res_high_po w=1.41 l=9.65
 * PROBE CURRENT
 iprobe 0 out dc 0 ac 0
 
-xdut vdd 0 vref isum out itail fb idac_tia
+xdut vdd 0 vref isum out itail fb copy idac_tia
 xrpair 0 0 fb isum 0 idac_rpair
 
 .control
@@ -32,6 +38,9 @@ let ibias_value = 10e-6*2500/piece_ohm
 let ifs_value = 127.5e-6*2500/piece_ohm
 set ibias_value = $&ibias_value
 set ifs_value = $&ifs_value
+let kfs_value = (127.5e-6 + 10e-6)*2500/piece_ohm
+set kfs_value = $&kfs_value
+alter vkeep dc = $kfs_value
 alter ibias dc = $ibias_value
 
 * Run 1 injects 1 V through vloop_out, run 2 injects 1 A into out, and the return

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Types out the regular benches: the four ramp_full segments, ramp.sp, linearity.sp and
-model_codes.sp here, and unit_pair.sp among the block benches."""
+"""Types out the regular benches: the four ramp_full segments, ramp.sp, linearity.sp,
+superposition.sp and model_codes.sp here, and unit_pair.sp among the block benches."""
 
 import importlib.util
 import pathlib
@@ -185,6 +185,42 @@ wrdata linearity.txt v(out)
 .end
 """
 
+# Codes 0, 1, 2, 4, 8, 240 and 255 give the superposition residual of the linearity bench: code 255
+# against code 240 with the four binary steps of codes 1 to 8 added. The step from 8 to 240 is
+# large, so 240 is held three periods, for its settling tail to fall well below 0.001 LSB.
+SUPERPOSITION_CODES = [0, 1, 2, 4, 8, 240, 255]
+SUPERPOSITION_HOLDS = [1, 1, 1, 1, 1, 3, 1]
+
+
+def superposition():
+    codes = SUPERPOSITION_CODES
+    starts = [sum(SUPERPOSITION_HOLDS[:index]) for index in range(len(codes))]
+    edges = [1.01 + 3 * start for start in starts]
+    samples = [round(4 + 3 * (start + hold - 1), 3)
+               for start, hold in zip(starts, SUPERPOSITION_HOLDS)]
+    bits = []
+    for k in range(8):
+        points = [(round(0.5 + 3 * start, 3), code >> k & 1)
+                  for start, code in zip(starts[1:], codes[1:])]
+        bits.append(pwl(points))
+    end = 3 * sum(SUPERPOSITION_HOLDS) + 1.05
+    return f"""superposition: whole DAC, codes {', '.join(map(str, codes))}
+{GENERATED}{SOURCES.format(options='reltol=1e-5 vntol=1e-7 abstol=1e-13')}{gated_clock(edges)}{code_sources(bits)}{DUT}
+* Each code is applied 0.51 us before the clock edge that loads it, and sampled 10 ns before the
+* edge that loads the next, at {', '.join(f'{time:g}' for time in samples)} us. Only the settled
+* samples are measured, so the time step may grow to 100 ns while a code is held.
+.control
+save v(out) v(vref) v(vreference_source)
+tran 1u {end:g}u 0 100n
+meas tran vref_source avg v(vreference_source) from=2u to=3u
+echo "$&vref_source" > vref.txt
+linearize v(out)
+wrdata superposition.txt v(out)
+.endc
+.end
+"""
+
+
 # The full-scale step comes first, so its half-way crossing can be timed against the model.
 MODEL_CODES = [0, 255] + list(range(16, 241, 16))
 
@@ -252,7 +288,8 @@ def unit_pair():
 
 def main():
     decks = [(f"ramp_full_{index}", ramp_full(index)) for index in range(RAMP_SEGMENTS)]
-    decks += [("ramp", ramp()), ("linearity", linearity()), ("model_codes", model_codes())]
+    decks += [("ramp", ramp()), ("linearity", linearity()), ("superposition", superposition()),
+              ("model_codes", model_codes())]
     for name, text in decks:
         (HERE / f"{name}.sp").write_text(text)
     (HERE.parent / "blocks" / "unit_pair.sp").write_text(unit_pair())

@@ -7,9 +7,15 @@ import pathlib
 import statistics
 import sys
 
-ROWS = ("dnl_mismatch", "inl_mismatch", "zero_scale_mismatch", "gain_error_mismatch")
-FIGURES = {"dnl_lsb": "dnl_mismatch", "inl_lsb": "inl_mismatch", "zero_mv": "zero_scale_mismatch",
-           "gain_pct": "gain_error_mismatch"}
+# Each row across mismatch, with the bench and the figure that its samples print.
+SOURCES = {
+    "dnl_mismatch": ("linearity", "dnl_lsb"),
+    "inl_mismatch": ("linearity", "inl_lsb"),
+    "zero_scale_mismatch": ("linearity", "zero_mv"),
+    "gain_error_mismatch": ("linearity", "gain_pct"),
+    "superposition_mismatch": ("superposition", "superposition_lsb"),
+}
+ROWS = tuple(SOURCES)
 
 
 def sample_values(path):
@@ -28,19 +34,22 @@ def folder_values(spec):
     as failed.
     """
     values = {row: [] for row in ROWS}
-    runs = sorted(pathlib.Path(spec, "linearity").glob("*_sample_*"))
-    failed = 0
-    for run in runs:
-        log = run / "post.log"
-        if not log.exists():
-            failed += 1
-            continue
-        printed = dict(line.split(" = ", 1) for line in log.read_text().splitlines() if " = " in line)
-        for figure, row in FIGURES.items():
+    failed = {}
+    for row, (bench, figure) in SOURCES.items():
+        failed[row] = 0
+        for run in sorted(pathlib.Path(spec, bench).glob("*_sample_*")):
+            log = run / "post.log"
+            if not log.exists():
+                failed[row] += 1
+                continue
+            printed = dict(line.split(" = ", 1) for line in log.read_text().splitlines()
+                           if " = " in line)
             if figure not in printed:
                 sys.exit(f"mismatch_table: {log} prints no {figure}")
             values[row].append(float(printed[figure]))
-    return values, failed
+    if len(set(failed.values())) != 1:
+        sys.exit(f"mismatch_table: {spec} has failed runs {failed}, which differ between benches")
+    return values, failed[ROWS[0]]
 
 
 def main():

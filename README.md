@@ -70,7 +70,7 @@ settling_backward holds to 1 LSB and signoff/pending lists (doc/failures.rst giv
 attempts). The model's half-way crossing at ss_cold is 16.8 ns late, within its 20 ns bound,
 because the output amplifier's tail there is 11% above what its step bench feeds it
 (doc/failures.rst). The planted faults are caught: sink_length on the extracted array's own
-DNL (array_dnl) in signoff/idac_array.toml and again on the model's DNL, miller_cap on the
+DNL (array_dnl) in signoff/idac_array.toml and again on the model's DNL, compensation_branch on the
 output loop's phase margin, thermometer_edge by the decoder testbench, and cascode_via by LVS
 in signoff/idac_array.toml. The three faults of the resistor pair are caught in
 signoff/idac_rpair.toml: rref_short by LVS, rfb_jumper (one R_fb string's jumpers lengthened
