@@ -47,8 +47,14 @@ def settle_time(times, values, edge, band, final=None):
 
 
 def backward(times, values, edge, end, direction):
-    """How far the waveform moves against direction (+1 up, -1 down) from its value at edge,
-    between edge and end, in volts and never below zero.
+    """How far the waveform moves against direction (+1 up, -1 down) between edge and end, in
+    volts and never below zero.
+
+    A move against the step is a fall below any level already reached on the way, for an
+    upward step, or a rise above one for a downward step: below the value at the edge first,
+    and later below what the step had reached, as in a dip in the middle of a slewing step.
+    Levels past the step's final value (its value at end) count only up to that value, so the
+    return from an overshoot is not a move against the step.
 
     The raw samples are used. A waveform with a gap over MAX_GAP inside the window cannot
     resolve a short excursion, so it is refused.
@@ -60,17 +66,23 @@ def backward(times, values, edge, end, direction):
     if not edge < end:
         raise MeasureError("window ends before it starts")
     start = value_at(times, values, edge)
-    window = [start, value_at(times, values, end)]
+    final = value_at(times, values, end)
     inside = [index for index, time in enumerate(times) if edge < time < end]
-    window += [values[index] for index in inside]
+    window = [start] + [values[index] for index in inside] + [final]
     points = [edge] + [times[index] for index in inside] + [end]
     if any(later < earlier for earlier, later in zip(points, points[1:])):
         raise MeasureError("sample times do not rise")
     if max(later - earlier for earlier, later in zip(points, points[1:])) > MAX_GAP:
         raise MeasureError(f"samples more than {MAX_GAP * 1e9:g} ns apart between {edge:g} and {end:g} s")
-    if direction > 0:
-        return max(0.0, start - min(window))
-    return max(0.0, max(window) - start)
+    # in the step's own sense, so that a move against it is always a fall
+    reached = direction * start
+    ceiling = direction * final
+    excursion = 0.0
+    for value in window:
+        level = direction * value
+        excursion = max(excursion, reached - level)
+        reached = max(reached, min(level, ceiling))
+    return excursion
 
 
 def main():

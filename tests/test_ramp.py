@@ -112,10 +112,14 @@ def test_worst_glitch_is_picked_in_both_orders_and_both_directions():
         assert ramp.backward_lsb(times, values, VREF, codes, edges, ends) == pytest.approx(1.78, rel=1e-3)
 
 
-def test_glitch_with_the_step_is_not_backward():
+def test_glitch_with_the_step_counts_only_its_fall_below_the_new_level():
+    # step 4 first rises 2 LSB past the old level, 1 LSB past the new one, and before it takes
+    # the new level it falls back to 2 sin(19 pi / 20) = 0.313 LSB above the old one: the rise
+    # past the new level is not backward, and the fall from the new level is
     codes = ramp.ramp_codes(112, 120, back=False)
     times, values, edges, ends = stepped(codes, {4: -2 * LSB})
-    assert ramp.backward_lsb(times, values, VREF, codes, edges, ends) == 0.0
+    expected = 1 - 2 * math.sin(math.pi * 19 / 20)
+    assert ramp.backward_lsb(times, values, VREF, codes, edges, ends) == pytest.approx(expected, rel=1e-6)
 
 
 def test_one_microsecond_grid_is_refused():

@@ -79,10 +79,50 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 LSB = 2.75e-3
 
 
-def test_first_circuit_full_scale_step_falls_about_fourteen_lsb():
-    # the first circuit's own step at tt falls from 0.5998 V to 0.5625 V, 5 ns after the edge
+def test_first_circuit_full_scale_step_falls_about_sixteen_lsb():
+    # the first circuit's own step at tt first rises to 0.6053 V, 1 ns after the edge, and then
+    # falls to 0.5625 V, 13.6 LSB below its value at the edge and 15.6 LSB below that first rise
     times, values = read_waveform(CASES / "first_step_up.txt")
-    assert backward(times, values, 3.01e-6, 3.3e-6, 1) / LSB == pytest.approx(13.58, abs=0.05)
+    assert backward(times, values, 3.01e-6, 3.3e-6, 1) / LSB == pytest.approx(15.58, abs=0.05)
+
+
+def test_dip_within_the_step_is_backward():
+    # the folded-cascode amplifier's step at ss_cold, 125 C reaches its final 1.302 V some
+    # 0.22 us after the edge and then falls to 1.040 V, though it never falls below its start
+    times, values = read_waveform(CASES / "dip_step_up.txt")
+    assert backward(times, values, 3.01e-6, 4.5e-6, 1) / LSB == pytest.approx(95.2, abs=0.1)
+
+
+def dipped(depth, overshoot=0.0):
+    """Step at 1 us rising linearly to 1.3 V at 1.2 us with overshoot volts above it, and a
+    20 ns dip of depth volts at 1.1 us, half way up."""
+    times = [k * 1e-9 for k in range(3001)]
+    values = []
+    for time in times:
+        if time <= 1e-6:
+            value = 0.6
+        elif time < 1.2e-6:
+            value = 0.6 + 0.7 * (time - 1e-6) / 0.2e-6
+        else:
+            value = 1.3 + overshoot * math.exp(-(time - 1.2e-6) / 20e-9)
+        if 1.1e-6 < time < 1.12e-6:
+            value -= depth * math.sin(math.pi * (time - 1.1e-6) / 20e-9)
+        values.append(value)
+    return times, values
+
+
+def test_synthetic_dip_reads_its_depth_below_the_level_reached():
+    # the dip starts at 0.95 V, the level reached, while the ramp goes on rising 3.5 mV a
+    # nanosecond; on the 1 ns points the deepest fall is 9 ns in,
+    # 0.1 sin(9 pi / 20) - 9 * 0.0035 = 0.06727 V
+    times, values = dipped(0.1)
+    expected = 0.1 * math.sin(9 * math.pi / 20) - 9 * 0.0035
+    assert backward(times, values, 1e-6, 3e-6, 1) == pytest.approx(expected, rel=1e-9)
+
+
+def test_return_from_an_overshoot_is_not_backward():
+    times, values = dipped(0.0, overshoot=10 * LSB)
+    assert backward(times, values, 1e-6, 3e-6, 1) == 0.0
 
 
 def test_first_circuit_step_read_as_a_down_step_sees_its_overshoot_only():
