@@ -44,17 +44,13 @@ xpac n1 vcasp ua vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=8
 xcs out n1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * COMPENSATION AND SUMMING NODE
-* The main capacitor returns from out into the folding node fold_a, the cascode's
-* low-impedance source, and reaches n1 through the cascode, so its current cannot pass from
-* n1 to out ahead of the second stage. On a full-scale step up, though, the pair's whole tail
-* exceeds a folding sink and both cascodes cut off while out slews; n1 is then held by
-* nothing, and as the slew ends the mirror drives it up and the second stage pulled out back
-* by up to 0.26 V at ss_cold, 125 C. A smaller Miller branch from n1 to out holds n1 while
-* the cascodes are off. Both branches carry no DC current.
+* The compensation capacitor returns from out into the folding node fold_a, the cascode's
+* low-impedance source, and reaches n1 through the cascode. Its current then cannot pass
+* from n1 to out ahead of the second stage, so there is no right-half-plane zero, and the
+* output pole moves further out than with a Miller capacitor on n1: 93 to 97 degrees with
+* the summing-node capacitor's pole, where a 14.4 pF Miller capacitor left 57.
 xrz fold_a zc vss sky130_fd_pr__res_high_po w=1.41 l=9.65   $ 2.5 kOhm in series with the capacitor
-xcc zc out sky130_fd_pr__cap_mim_m3_1 w=70 l=70             $ 9.8 pF, main compensation
-xrm n1 zm vss sky130_fd_pr__res_high_po w=1.41 l=9.65       $ 2.5 kOhm: without it out sagged 3.1 LSB after the copy's lead at ss_cold, 125 C, with 5 kOhm up to 6.1 LSB
-xcm zm out sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7         $ 3 pF: 2 pF left dips of 3.2 LSB at the slew's end, 4 pF sagged 4.4 LSB after the lead at ff_hot, 125 C
+xcc zc out sky130_fd_pr__cap_mim_m3_1 w=70 l=70             $ 9.8 pF, 2.9 to 5.1 MHz crossover
 xcin isum vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7      $ 3 pF: isum rises at 40 mV/ns on a full-scale step down, slow enough for the copy to follow
 
 * DUMP CURRENT COPY

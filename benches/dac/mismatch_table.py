@@ -18,12 +18,17 @@ SOURCES = {
 ROWS = tuple(SOURCES)
 
 
-def sample_values(path):
+def sample_values(path, corner=None):
+    """Samples of each row in a values.csv, of one corner only where corner is given (a CI
+    run holds the superposition samples of tt and ff_hot in one file)."""
     values = {row: [] for row in ROWS}
     with open(path) as handle:
         for record in csv.DictReader(handle):
-            if record["row"] in values and "sample" in record["where"]:
-                values[record["row"]].append(float(record["value"]))
+            if record["row"] not in values or "sample" not in record["where"]:
+                continue
+            if corner is not None and not record["where"].startswith(f"{corner} sample"):
+                continue
+            values[record["row"]].append(float(record["value"]))
     return values, 0
 
 
@@ -55,7 +60,8 @@ def folder_values(spec):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+",
-                        help="CORNER=path/to/values.csv, or CORNER=path/to/spec to read the runs")
+                        help="LABEL=path/to/values.csv, LABEL=path/to/values.csv@CORNER for the "
+                             "samples of one corner, or LABEL=path/to/spec to read the runs")
     arguments = parser.parse_args()
 
     print(".. list-table::")
@@ -68,7 +74,11 @@ def main():
         print(f"     - {row}, 3 sigma")
     for run in arguments.runs:
         corner, path = run.split("=", 1)
-        values, failed = (folder_values if pathlib.Path(path).is_dir() else sample_values)(path)
+        if pathlib.Path(path).is_dir():
+            values, failed = folder_values(path)
+        else:
+            path, _, only = path.partition("@")
+            values, failed = sample_values(path, only or None)
         counts = {len(found) for found in values.values()}
         if len(counts) != 1 or 0 in counts:
             sys.exit(f"mismatch_table: {path} has sample counts {sorted(counts)}")
