@@ -95,7 +95,7 @@ passives, supply and temperature (doc/design.rst, Crossings).
 Characteristics
 ---------------
 
-The table gives every row of the specification, from the CI run of commit 13b7f1d. Minimum and
+The table gives every row of the specification, from the CI run of commit 0fa64c3. Minimum and
 maximum are taken over the three corners and every temperature, supply or code that the row
 reaches, and typical is the value at tt and 27 C. A mismatch row gives the worst of its samples.
 The analog figures come from the kit's transistor models with the schematic blocks, the
@@ -107,10 +107,15 @@ decoder routed through the sky130hd OpenROAD flow.
 
 Notes on the table:
 
-- The full-scale steps move out against their direction for about 3 ns, by up to
-  11.0 LSB at ff_hot, 125 C. The project holds this to 1 LSB, and the row is open
-  (doc/failures.rst, Dump side). One-code steps, such as the midscale carry, move backwards by
-  at most 0.054 LSB.
+- A full-scale step up falls back by up to 0.26 V (95 LSB, ss_cold, 125 C) for some 20 ns at
+  the end of its slew, about 0.23 us after the clock edge, because the output amplifier's
+  folding cascodes cut off while out slews. The project holds moves against the step to 1 LSB,
+  and that row is open (doc/failures.rst, Dump side). The first few nanoseconds after the
+  edge no longer move backwards, and one-code steps, such as the midscale carry, move
+  backwards by at most 0.25 LSB.
+- The superposition residual, code 255 against code 240 with the four binary steps added, is
+  within 0.0078 LSB across 16 mismatch samples at tt and 16 at ff_hot, so the 256-code DNL and
+  INL that the linearity bench builds from 21 measured codes hold (bound 0.02 LSB).
 - Noise was not simulated.
 
 Timing
@@ -129,38 +134,40 @@ Timing
      - 0.618
      - 0.399
      - driver_tran
-   * - slew rate of out, 20% to 80% (V/us)
-     - 2.75
+   * - slew rate of out, the line through 20% and 50% of a full-scale step (V/us)
+     - 3.51
+     - 3.64
      - 2.57
-     - 2.74
      - tia_step
    * - settling, 0 to 255 (us)
-     - 0.95
-     - 1.08
-     - 0.84
+     - 1.07
+     - 1.18
+     - 0.96
      - settling
    * - settling, 255 to 0 (us)
-     - 0.44
-     - 0.53
-     - 0.36
+     - 0.45
+     - 0.54
+     - 0.37
      - settling
 
 Settling is timed from the clock edge that registers the code to the last crossing of a
 0.5 LSB band. The worst of -40, 27 and 125 C is given for the step up, and of -40 and 125 C
-for the step down. The figures come from the CI run of commit 13b7f1d. rst_n is released
+for the step down. The figures come from the CI run of commit 0fa64c3. rst_n is released
 without regard to clk, and a release next to an edge can delay the first code by one cycle.
 
 Supply current and area
 -----------------------
 
-The supply current is 0.47 to 0.57 mA at 1.8 V and 27 C over the three process corners, taken
-at codes 0 and 255, in the CI run of commit 13b7f1d. The output amplifier's class-A second
-stage takes about 180 uA of it.
+The supply current at 1.8 V and 27 C over the three process corners is 0.58 to 0.71 mA at
+code 0 and 0.39 to 0.45 mA at code 255, in the CI run of commit 0fa64c3. At code 0 the
+elements' current flows from vdd through the dump buffer's follower, and the output amplifier
+sinks a copy of it from out; at code 255 it flows from out through R_fb.
 
 Two blocks are drawn: the unit-sink array, 101.8 by 275 um (27,995 um²), and the resistor
 pair, 42.45 by 116.66 um (4,952 um²). The devices of the other blocks (converter, bias, output
-amplifier, dump buffer and 19 drivers) add up to about 49,900 um² of gate, resistor and
-capacitor area, mostly the converter's mirror, and we estimate them at 75,000 um² once drawn.
+amplifier, dump buffer and 19 drivers) add up to about 51,300 um² of gate, resistor and
+capacitor area, mostly the converter's mirror and the output amplifier's capacitors, and we
+estimate them at 77,000 um² once drawn.
 The decoder routes in a core of 49 by 49 um. The DAC should therefore take about 0.11 mm².
 
 Curves
@@ -171,26 +178,27 @@ The curves below are drawn by doc/plots.py from the recorded runs named in each 
 .. figure:: transfer_model.png
 
    Transfer function of the real-number model at the three corners, from the parameters that
-   the model bench wrote in the CI run of commit 13b7f1d.
+   the model bench wrote in the CI run of commit 0fa64c3.
 
 .. figure:: linearity_extracted.png
 
    DNL and endpoint INL of all 256 codes on transistors with the extracted array and resistor
    pair, built by measure/linearity.py from the linearity bench's own runs at the three corners
-   and its 16 mismatch samples at tt, in the CI run of commit 13b7f1d. These are the runs that
+   and its 16 mismatch samples at tt, in the CI run of commit 0fa64c3. These are the runs that
    the DNL and INL rows judge.
 
 .. figure:: linearity_model.png
 
    DNL and endpoint INL of all 256 codes from the real-number model, at the three corners
-   (the CI run of commit 13b7f1d) and for 8 mismatch samples at tt (``make
+   (the CI run of commit 0fa64c3) and for 8 mismatch samples at tt (``make
    datasheet-samples`` on the same circuit). The samples draw mismatch in the model's block
    benches, including the extracted array and resistor pair.
 
 .. figure:: settling_extracted.png
 
    Full-scale steps up and down into 2 pF on transistors with the extracted array and resistor
-   pair, settling bench at each corner's own temperature (the CI run of commit 13b7f1d).
+   pair, settling bench at each corner's own temperature (the CI run of commit 0fa64c3). The
+   step up falls back near the top of its slew, the open row settling_backward.
 
 .. figure:: array.png
 
@@ -207,8 +215,8 @@ Model
 model/idac_model.sv is the real-number model for the chip's simulations. It contains the
 product's decoder, so its registers and reset are those of the RTL, and it reads one parameter
 file given by ``+parameters=FILE``. The files model/idac_model.CORNER.txt hold the parameters
-of each corner as the model bench wrote them in the CI run of commit 13b7f1d, and
+of each corner as the model bench wrote them in the CI run of commit 0fa64c3, and
 model/ideal.txt the ideal ones. At the 17
-major-carry codes the model agrees with the transistors within 0.092 LSB, and its step
-crosses half way within 17 ns of theirs. doc/design.rst gives its equation and the
+major-carry codes the model agrees with the transistors within 0.049 LSB, and its step
+crosses half way within 2 ns of theirs. doc/design.rst gives its equation and the
 bench that makes each parameter.

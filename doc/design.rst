@@ -32,7 +32,8 @@ on ratios only.
    * - idac_driver
      - latched differential switch pair, open while the clock is high, cleared by rst_n
    * - idac_tia
-     - two-stage Miller OTA with lvt input pair, nulling resistor and summing-node clamp
+     - two-stage OTA with a folded-cascode lvt input stage, cascode compensation, summing-node
+       clamp and a cascoded copy of the dump current sunk from out
    * - idac_rpair
      - R_ref (two strings of ten res_high_po pieces) and R_fb (five strings of eleven), drawn
        as one block (typed out by cells/rpair.py)
@@ -277,6 +278,85 @@ residual of these samples exceeds its 0.02 LSB bound in 2 of the 31 at tt (0.021
 most) and in 6 of the 16 at ff_hot (0.0285 LSB at most), and in none at ss_cold. This was
 R24, which the output amplifier of the section Output amplifier: folded cascode and dump copy
 closes; these figures are from the first output amplifier.
+
+With the folded-cascode output amplifier and its dump copy (the circuit of commit 0fa64c3), the
+CI run of that commit and ``make mismatch``, which now runs the superposition bench beside the
+linearity bench (``signoff sim signoff/idac.toml linearity superposition --corner CORNER``),
+gave the table below, typed the same way. The CI row reads the tt samples of that run's
+values.csv, whose superposition samples at ff_hot are the same draws as those of ``make
+mismatch`` at ff_hot. Every sample met every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - dnl_mismatch, worst
+     - dnl_mismatch, 3 sigma
+     - inl_mismatch, worst
+     - inl_mismatch, 3 sigma
+     - zero_scale_mismatch, worst
+     - zero_scale_mismatch, 3 sigma
+     - gain_error_mismatch, worst
+     - gain_error_mismatch, 3 sigma
+     - superposition_mismatch, worst
+     - superposition_mismatch, 3 sigma
+   * - tt, CI seed
+     - 16
+     - 0.199
+     - 0.122
+     - 0.298
+     - 0.174
+     - 5.42
+     - 5.94
+     - -0.669
+     - 1.05
+     - -0.00167
+     - 0.00132
+   * - tt, seed 7
+     - 32
+     - 0.205
+     - 0.0997
+     - 0.244
+     - 0.128
+     - 8.59
+     - 6.82
+     - 0.83
+     - 1.21
+     - -0.0018
+     - 0.00106
+   * - ss_cold
+     - 16
+     - 0.236
+     - 0.144
+     - 0.353
+     - 0.206
+     - 6.63
+     - 6.58
+     - -0.828
+     - 1.21
+     - 0.000853
+     - 0.00101
+   * - ff_hot
+     - 16
+     - 0.168
+     - 0.101
+     - 0.245
+     - 0.145
+     - 4.73
+     - 5.48
+     - 0.602
+     - 0.916
+     - -0.00782
+     - 0.00476
+
+DNL, INL and gain error move with the draws, as before. The superposition residual stays
+within 0.0078 LSB of zero in every sample at every corner, where the first amplifier reached
+0.0285 LSB. The zero-scale spread is three to four times wider than with the first amplifier:
+3σ of 5.5 to 6.8 mV against 1.8 to 3.8 mV, and 8.59 mV in one of the 32 samples at tt with
+seed 7, 1.4 mV from the limit. That is the folded-cascode stage's offset (section Output
+amplifier: folded cascode and dump copy), and it is the margin that the amplifier should
+win back first.
 
 Array layout plan
 -----------------
@@ -607,7 +687,8 @@ proportion to the pair's imbalance (30 times the excess over a 17 uA threshold).
 stage carries 180 uA so that it can source the full-scale current. The nulling resistor is one
 2.5 kOhm piece, above 1/gm of the second stage at full scale, with a 9.8 pF MIM capacitor for a
 4 MHz crossover. The figures of this section are those of the first circuit, before the dump
-buffer. In the whole-circuit settling bench at tt (schematic,
+buffer; the section Output amplifier: folded cascode and dump copy gives the amplifier as it
+is now. In the whole-circuit settling bench at tt (schematic,
 ``signoff sim signoff/idac.toml settling --corner tt``, -40, 27 and 125 C) the clamp holds isum
 at 0.18 to 0.22 V, vbn moves by 14 to 20 mV, and the output slews at 2.3 to 3.3 V/us.
 
@@ -696,7 +777,34 @@ code moved the reference current (-0.015 LSB). A stiff rblocks alone raised the 
   rblocks, so the code-dependent part of its current no longer moves the ground of R_ref.
 
 The supply current at code 0 rises by some 120 uA (the copy's NMOS half and the folded
-branches), to 0.63 mA at tt and 0.71 mA at ff, 27 C, against the 0.8 mA limit.
+branches), to 0.630 mA at tt and 0.705 mA at ff, 27 C, against the 0.8 mA limit.
+
+**What it leaves open.** While out slews up on a full-scale step, the pair's whole tail
+(45 uA at tt) exceeds a folding sink (37 uA), so both folding cascodes cut off and n1 is held
+by nothing. As isum comes back the mirror turns on, n1 rises from 0.42 to 0.70 V within 20 ns,
+and the second stage sinks some 167 uA from out, which falls by up to 0.26 V (95 LSB at
+ss_cold, 125 C) before the loop takes hold. ``settling_backward`` is therefore unmet and
+listed (doc/failures.rst, Dump side, gives the cause and the Miller branch that was tried and
+taken out). Folding sinks that carry more than the tail would keep the cascodes on through
+the slew; that was not run.
+
+**What it costs across mismatch.** The folding sinks xfa and xfb carry 37 uA each at tt at a
+gm/ID near 12.5 (gm 0.47 mS against the input device's 0.25 mS), so their threshold
+mismatch reaches the input 1.9 times over and sets most of the amplifier's random offset;
+the PMOS mirror adds 0.75 times its own. The zero-scale spread of the CI's 16 samples at tt
+grew from a 3σ of 1.83 mV with the first amplifier (CI run of 13b7f1d) to 5.94 mV (mean
++0.87 mV, worst +5.42 mV), and ``make mismatch`` gave 3σ of 6.82 mV at tt with seed 7, with
+one of its 32 samples at +8.59 mV, and 6.58 and 5.48 mV at ss_cold and ff_hot (section
+Unit-sink sizing). Every sample is within the ±10 mV limit, but with little to spare. Longer,
+narrower folding sinks at a lower gm/ID would win most of it back, at the cost of the
+folding nodes' headroom at ss_cold; that change was not made or run here. The systematic
+offset also grew, to 2.52 mV at the crossing fs, 125 C, 1.62 V (section Crossings), where the
+first amplifier had 0.48 mV at most; with a 3σ random offset of 5.9 mV on top, zero scale
+there would come within some 1.6 mV of its limit, so the offset is the first thing to win
+back in this amplifier.
+
+The table gives the CI run of commit 0fa64c3 (``signoff run signoff/idac.toml`` by
+``.ci/run`` on a clean clone), except where a row names another run.
 
 .. list-table:: Output amplifier with folded cascode and dump copy (extracted array and pair)
    :header-rows: 1
@@ -705,25 +813,37 @@ branches), to 0.63 mA at tt and 0.71 mA at ff, 27 C, against the 0.8 mA limit.
      - Value
      - Run
    * - superposition residual, no mismatch, tt / ss_cold / ff_hot
-     - -0.0009 / +0.0001 / -0.0041 LSB (first circuit 0.013 / 0.011 / 0.018)
-     - ``signoff sim signoff/idac.toml superposition --samples 0``, work tree of this change,
-       Miller-compensated cut
-   * - superposition residual, 16 mismatch samples at ff_hot
-     - -0.0066 to -0.0021 LSB (first circuit up to 0.0285 LSB)
-     - ``signoff sim signoff/idac.toml superposition --corner ff_hot --samples 16``, work
-       tree of this change
-   * - full-scale steps, backward excursion, every corner at -40, 27 and 125 C
-     - 0.72 LSB at most (ss_cold, 125 C); the first circuit 11.0 LSB
-     - ``signoff sim signoff/idac.toml settling --corner ss_cold,ff_hot`` and CI
-   * - phase margin, output loop
+     - -0.0009 / +0.0001 / -0.0047 LSB (first circuit 0.013 / 0.011 / 0.018)
+     - row ``superposition``, from the linearity bench
+   * - superposition residual, 16 mismatch samples at tt / at ff_hot
+     - -0.0017 to -0.00002 / -0.0078 to -0.0025 LSB (first circuit up to 0.0285 LSB at
+       ff_hot)
+     - row ``superposition_mismatch``, superposition bench
+   * - full-scale steps, backward excursion, every corner at -40 and 125 C
+     - 9.7 to 95 LSB (ss_cold, 125 C), a fall at the end of the slew up; 0.46 to 0.73 LSB by
+       the first measure, which counted only falls below the value at the clock edge; the
+       first circuit 11.0 LSB by the first measure
+     - row ``settling_backward`` (unmet, listed), settling bench; the present measure applied
+       to that run's waveforms
+   * - settling, 0 to 255 and 255 to 0, every corner
+     - 0.75 to 1.18 us and 0.28 to 0.54 us
+     - rows ``settling`` and ``settling_down``
+   * - phase margin, output loop, every corner at -40, 27 and 125 C
      - 92.7 to 96.9 degrees, crossover 2.9 to 5.1 MHz
-     - ``stability`` at ss_cold and ff_hot, -40 to 125 C, work tree of this change
-   * - amplifier alone: phase margin, DC loop gain
-     - 94.1 to 95.7 degrees, 78.9 to 86.4 dB
-     - ``signoff sim signoff/idac.toml tia_loop``
+     - row ``pm_output``, stability bench
+   * - amplifier alone: phase margin, DC loop gain, crossover
+     - 94.1 to 95.7 degrees, 78.9 to 86.4 dB, 4.2 to 4.9 MHz
+     - ``signoff sim signoff/idac.toml tia_loop``, at each corner, work tree of
+       this change (no row; not in CI)
    * - margins, amplifier and dump buffer, every corner at -40 and 125 C
-     - tail 0.132 V, second stage 0.164 V, dump buffer 0.105 V
-     - ``signoff sim signoff/idac.toml tia_dc dump_dc``
+     - tail 0.132 V, second stage 0.163 V, dump buffer 0.105 V
+     - rows ``tia_tail_margin``, ``tia_second_stage_margin`` and ``dump_margin``
+   * - supply current at 1.8 V, 27 C, tt / ss_cold / ff_hot
+     - 0.630 / 0.581 / 0.705 mA (first circuit 0.511 / 0.472 / 0.571)
+     - row ``supply_current``
+   * - zero scale across 16 mismatch samples at tt, worst and 3σ
+     - +5.42 mV and 5.94 mV (first circuit -1.32 and 1.83 mV)
+     - row ``zero_scale_mismatch``
 
 Drivers and timing
 ------------------
@@ -785,9 +905,14 @@ stage, sink and follower at both codes.
 
 The backward excursion of out is measured on the simulator's own time steps within each step's
 window, never on the 1 us grid that the ramp decks sample. For an upward step it is how far out
-falls below its value at the step's clock edge, and for a downward step how far it rises above
-it (measure/settling.py, with known-answer tests on the first circuit's step). The settling
-bench now steps 0 to 255 at 3.01 us and back to 0 at 7.01 us.
+falls below any level it has already reached in the step, and for a downward step how far it
+rises above one; levels past the step's final value count only up to that value, so the return
+from an overshoot is not counted (measure/settling.py, with known-answer tests on the first
+circuit's step, on a step with a dip in the middle of its slew and on synthetic steps). The
+first version measured only from the value at the clock edge, which was enough for the first
+circuit's glitch but missed a dip of 95 LSB at the end of the slew in the folded-cascode
+amplifier (doc/failures.rst). The figures below were taken with the first version. The
+settling bench steps 0 to 255 at 3.01 us and back to 0 at 7.01 us.
 
 .. list-table:: Backward excursion and settling (schematic)
    :header-rows: 1
@@ -826,8 +951,9 @@ small fraction of an LSB, where the first circuit moved 1.78 LSB at 127 to 128. 
 steps still move backwards for about 3 ns, because the output amplifier answers isum's move a
 few nanoseconds late (doc/failures.rst). The first circuit's upward step read 13.6 LSB at tt,
 27 C on the same measure. These figures are those of the first output amplifier; the present
-one moves backwards by 0.72 LSB at most (section Output amplifier: folded cascode and dump
-copy), and ``settling_backward`` is met.
+one moves backwards by 0.73 LSB at most in the CI run of commit 0fa64c3 by the same first
+measure, but by up to 95 LSB at the end of its slew by the present one (section Output
+amplifier: folded cascode and dump copy), and ``settling_backward`` is unmet and listed.
 
 The supply row reads 0.512, 0.473 and 0.571 mA at tt, ss_cold and ff_hot (``signoff sim
 signoff/idac.toml supply --corner tt,ss_cold,ff_hot``, with the extracted array), against
@@ -858,7 +984,7 @@ in benches/blocks/crossings.toml:
 Where the range leaves the supply free we take 1.62 V, because every stack of the converter
 and the amplifiers hangs from vdd, while the sink stack under isum is set by vref and does not
 see the supply. Figures come from the schematic blocks with the extracted array and resistor
-pair, at commit 13b7f1d (``make crossings``, which runs ``signoff sim
+pair, at commit 0fa64c3 (``make crossings`` in a clean clone of that commit, which runs ``signoff sim
 benches/blocks/crossings.toml v2i_dc v2i_loop tia_dc tia_loop tia_step array_dc driver_tran
 v2i_startup rpair_ratio --out build/crossings -j 3``). Each column is named after the row of
 signoff/idac.toml or signoff/idac_rpair.toml whose bound applies, and a value that misses it is
@@ -872,6 +998,15 @@ The in-loop cascodes are now four units wide in weak inversion, the OTA's PMOS c
 their own bias, and the mirror runs at half the current density with a level shift in the
 diode loop (doc/failures.rst gives the attempts). In the run below every value meets its
 bound.
+
+The output amplifier's table is that of the folded-cascode amplifier with the dump copy. Its
+settling columns come from tia_step, which now holds the blocks around the amplifier, so they
+are 0.68 to 1.30 us where the first amplifier's bench, on the amplifier alone, read 0.23 to
+0.56 us; the whole-DAC settling rows at the locked corners are 0.75 to 1.18 us. Its phase
+margin is 91.5 to 97 degrees (first amplifier 75.9 to 85.4), and its systematic offset 0.53
+to 2.52 mV (fs, 125 C; first amplifier -0.48 to 0.17 mV), within the ±10 mV of zero scale.
+The tail's margin is smallest at sf, -40 C (0.074 V, as before). The other tables are the
+same, figure for figure, as in the run at commit 13b7f1d.
 
 .. list-table:: Converter operating point
    :header-rows: 1
@@ -1085,93 +1220,93 @@ bound.
      - settling (us), <= 2
      - settling_down (us), <= 2
    * - ss_hot (ss, 1.62 V, 125 C, high)
-     - 0.0665
-     - -0.219
-     - 0.349
-     - 0.166
-     - 81.7
-     - 0.513
-     - 0.511
-   * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
-     - -0.105
-     - -0.335
-     - 0.441
-     - 0.134
-     - 77.8
-     - 0.326
-     - 0.31
-   * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
-     - -0.4
-     - -0.227
-     - 0.588
-     - 0.48
-     - 82.6
-     - 0.255
-     - 0.254
-   * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
-     - -0.161
-     - -0.207
-     - 0.0966
-     - 0.203
-     - 77.1
-     - 0.229
-     - 0.277
-   * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
-     - 0.173
-     - -0.23
-     - 0.302
-     - 0.148
-     - 75.9
-     - 0.289
-     - 0.304
-   * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
-     - -0.475
-     - -0.245
-     - 0.272
-     - 0.204
-     - 85.4
-     - 0.401
-     - 0.451
-   * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
-     - -0.23
-     - -0.308
-     - 0.491
-     - 0.153
-     - 83.6
-     - 0.557
-     - 0.516
-   * - sf_cold (sf, 1.62 V, -40 C, typical)
-     - -0.305
-     - -0.226
-     - 0.0728
-     - 0.216
-     - 79.4
-     - 0.298
-     - 0.384
-   * - sf_hot (sf, 1.62 V, 125 C, typical)
-     - -0.0424
-     - -0.24
-     - 0.286
-     - 0.164
-     - 78.5
-     - 0.389
-     - 0.406
-   * - fs_cold (fs, 1.62 V, -40 C, typical)
-     - -0.344
-     - -0.236
-     - 0.3
-     - 0.19
-     - 83.1
-     - 0.318
-     - 0.352
-   * - fs_hot (fs, 1.62 V, 125 C, typical)
+     - 0.89
      - 0.123
-     - -0.474
-     - 0.509
-     - 0.136
-     - 82
-     - 0.469
-     - 0.409
+     - 0.35
+     - 0.163
+     - 97
+     - 1.18
+     - 0.535
+   * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
+     - 1.03
+     - 0.141
+     - 0.442
+     - 0.13
+     - 93.8
+     - 1
+     - 0.39
+   * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
+     - 0.525
+     - 0.0735
+     - 0.59
+     - 0.529
+     - 91.7
+     - 0.752
+     - 0.279
+   * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
+     - 1.51
+     - 0.209
+     - 0.098
+     - 0.2
+     - 91.5
+     - 0.679
+     - 0.27
+   * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
+     - 0.995
+     - 0.137
+     - 0.304
+     - 0.145
+     - 93.9
+     - 0.89
+     - 0.339
+   * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
+     - 0.801
+     - 0.11
+     - 0.274
+     - 0.201
+     - 94.3
+     - 1.07
+     - 0.473
+   * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
+     - 0.808
+     - 0.111
+     - 0.492
+     - 0.15
+     - 97
+     - 1.3
+     - 0.615
+   * - sf_cold (sf, 1.62 V, -40 C, typical)
+     - 1.71
+     - 0.236
+     - 0.074
+     - 0.212
+     - 93.4
+     - 0.944
+     - 0.4
+   * - sf_hot (sf, 1.62 V, 125 C, typical)
+     - 0.678
+     - 0.0916
+     - 0.287
+     - 0.162
+     - 95.9
+     - 1.14
+     - 0.475
+   * - fs_cold (fs, 1.62 V, -40 C, typical)
+     - 1
+     - 0.139
+     - 0.302
+     - 0.187
+     - 92.6
+     - 0.814
+     - 0.342
+   * - fs_hot (fs, 1.62 V, 125 C, typical)
+     - 2.52
+     - 0.352
+     - 0.512
+     - 0.13
+     - 94.9
+     - 1.06
+     - 0.474
 
 .. list-table:: Array and drivers
    :header-rows: 1
@@ -1304,52 +1439,65 @@ unreadable parameter.
    * - I_k,0 and I_k,1, the 19 element currents with the output amplifier idle and at full
        scale (A)
      - model_currents
-     - 7.995 / 7.999 uA a segment
-     - 7.266 / 7.269 uA
-     - 8.800 / 8.805 uA
+     - 7.991 / 7.991 uA a segment
+     - 7.261 / 7.261 uA
+     - 8.797 / 8.797 uA
    * - R_t, the measured dout/dI of the output amplifier (kOhm)
      - tia_dc
-     - 5.490
-     - 6.036
-     - 4.986
+     - 5.508
+     - 6.054
+     - 5.007
    * - t_d, clock edge to switch (ns)
      - driver_tran
      - 0.471
      - 0.618
      - 0.399
-   * - slew rate, 20% to 80% (V/us)
+   * - slew rate, the line through 20% and 50% of the step (V/us)
      - tia_step
-     - 2.754
-     - 2.570
-     - 2.744
-   * - tau, from 10 LSB to 1 LSB of error (ns)
+     - 3.508
+     - 3.638
+     - 2.572
+   * - tau, from 50 LSB to 10 LSB of error (ns)
      - tia_step
-     - 35.1
-     - 28.1
-     - 30.0
+     - 56.4
+     - 53.0
+     - 40.0
    * - lead
      - tia_step
-     - 0.086
-     - 0.058
-     - 0.067
+     - 0.140
+     - 0.145
+     - 0.188
 
 benches/blocks/model_currents.sp holds every element drain at vref less a closed switch's 10 mV, with
 the converter, bias, rail network, dump buffer and output amplifier as in idac_core and the
 extracted array. Copies of the held currents load isum and the dump node, so the output
-amplifier's own current moves the shared return as it does in the DAC. The currents rise by
-0.046% from code 0 to code 255 at tt, which is 0.12 LSB at full scale. R_t is 0.19% below the
-R_fb that tia_dc reads at tt, about 0.5 LSB at code 255, so neither could be left out.
+amplifier's own current moves the shared return as it does in the DAC. With the first output
+amplifier the currents rose by 0.046% from code 0 to code 255 at tt, 0.12 LSB at full scale,
+and R_t was 0.19% below the R_fb that tia_dc reads, about 0.5 LSB at code 255. Since the
+amplifier returns on its own run and its first stage is folded, the currents change by less
+than 4e-7 of their value from code 0 to code 255 at every corner, and R_t is within 0.003% of
+R_fb at tt (5.50766 against 5.50779 kOhm). The model keeps both parameters, so it follows the
+circuit if either moves again.
+
+The parameters in the table are those that the model bench wrote in the CI run of commit
+0fa64c3 (``signoff run signoff/idac.toml`` by ``.ci/run`` on a clean clone), and
+model/idac_model.CORNER.txt are copies of its files. tia_step now holds the converter, bias,
+extracted array, rails, dump buffer and resistor pair around the output amplifier and steps
+every element at once through switch pairs of the drivers' sizes, because the amplifier's copy
+of the dump current answers the dump buffer and the array current sags while the step kicks
+vbn. Its slew is the line through 20% and 50% of the step, so the model crosses half the step
+where the bench does, and tau is read from 50 to 10 LSB of error, because below some 5 LSB the
+array's bias recovers from the kick with a longer tail that the model leaves out.
 
 The model bench (``model`` in signoff/idac.toml, measure/model.py) runs those four block decks
 and a whole-circuit transient of its own, benches/dac/model_codes.sp, at the 17 major-carry codes
 (0, then 255, then 16 to 240 by 16), each held 3 us. It writes the corner's parameter file into
 its run folder, runs the model in Icarus on the same stimulus and on a 256-code ramp, and
 prints the model's error against the transistors at the 17 codes, the difference of the
-half-way crossing times of the step from 0 to 255, and the model's DNL and INL. With the
-circuit as committed, ``signoff sim signoff/idac.toml model --corner CORNER`` gave the figures
-below, and the CI run's are in the README:
+half-way crossing times of the step from 0 to 255, and the model's DNL and INL. The CI run of
+commit 0fa64c3 gave these figures:
 
-.. list-table:: Model against the transistors (extracted array)
+.. list-table:: Model against the transistors (extracted array and resistor pair)
    :header-rows: 1
 
    * - Figure
@@ -1359,30 +1507,33 @@ below, and the CI run's are in the README:
      - ff_hot
    * - error_lsb, largest of the 17 codes
      - 0.25 LSB
-     - 0.053
-     - 0.092
-     - 0.065
+     - 0.0012
+     - 0.017
+     - 0.049
    * - halfway_ns, model less transistors
      - ±20 ns
-     - 5.5
-     - 16.9
-     - 2.1
+     - -1.7
+     - -1.0
+     - -1.9
    * - dnl_lsb of the model's 256 codes
      - 0.5 LSB
-     - 0.0041
-     - 0.0040
-     - 0.0040
+     - 0.0043
+     - 0.0042
+     - 0.0042
    * - inl_lsb of the model's 256 codes
      - 1 LSB
-     - 0.029
-     - 0.025
-     - 0.034
+     - 0.0050
+     - 0.0049
+     - 0.0049
 
 The half-way bound of 20 ns is 1% of the 2 us settling limit. With slew and settling alone the
 model was 27 ns late at tt, because the output amplifier moves some 60 mV within its first 12
-ns. At ss_cold it is still 17 ns late, because the output amplifier's tail in the whole circuit
-is 11% above the 20 unit currents that tia_step feeds it (doc/failures.rst). The model bench does not run with mismatch samples in CI, because
-its block benches draw other mismatch than the whole circuit's transient.
+ns, so the model passes a share ``lead`` at once. With tia_step on the output amplifier alone,
+fed by 20 ideal unit currents, the model was 5.4 to 16.8 ns late, most at ss_cold, where the
+amplifier's tail in the whole circuit was 11% above what the bench fed it (doc/failures.rst).
+With the surrounding blocks in tia_step it is 1.0 to 1.9 ns early at the three corners. The
+model bench does not run with mismatch samples in CI, because its block benches draw other
+mismatch than the whole circuit's transient.
 
 Decoder bench and flow
 ----------------------
@@ -1513,6 +1664,7 @@ which now reads the bench model_ramp. That bench runs the model's block benches 
 minutes for the model bench, and gives the same DNL and INL (0.0041 and 0.029 LSB at tt). The
 fault reads 3.77 to 3.82 LSB there. The three faults of signoff/idac.toml took 10.3 minutes
 in the clean-clone CI run of commit a890bb0, while sink_length_model still reran the model
-bench, 1.9 minutes in that of commit 3f6359e, and 3.3 minutes in that of commit 13b7f1d, on a
-machine that ran decoder_cosim 40% slower. The README gives the latest run's table of bench
+bench, 1.9 minutes in that of commit 3f6359e, 3.3 minutes in that of commit 13b7f1d, on a
+machine that ran decoder_cosim 40% slower, and 5.9 minutes in that of commit 0fa64c3, whose
+tia_step, run by model_ramp too, holds the blocks around the output amplifier. The README gives the latest run's table of bench
 times and what the drawn resistor pair adds to a whole-DAC run.

@@ -274,13 +274,19 @@ A test named here as pending stands in signoff/pending until its part is built.
      - A full-scale step moves out the wrong way for about 3 ns, by up to 11.6 LSB on the way
        down at ff, 125 C, from raw waveforms.
      - Serious
-     - The fourth attempt, kept: a cascoded copy of the dump current sunk from out, 3 pF on
-       isum, a folded-cascode first stage with cascode compensation, and the amplifier's
-       return on a run of its own (doc/design.rst, Output amplifier: folded cascode and dump
-       copy; doc/failures.rst, Dump side).
-     - Rows ``settling_backward`` (met, 0.72 LSB at most), ``settling``, ``settling_down``
-       and ``pm_output`` at every corner at -40, 27 and 125 C, and ``superposition`` and
-       ``superposition_mismatch``, in the CI run.
+     - The fourth attempt: a cascoded copy of the dump current sunk from out, 3 pF on isum, a
+       folded-cascode first stage with cascode compensation, and the amplifier's return on a
+       run of its own (doc/design.rst, Output amplifier: folded cascode and dump copy;
+       doc/failures.rst, Dump side). It removed the first few nanoseconds' glitch, but its
+       folding cascodes cut off while out slews and the step falls by up to 95 LSB at the
+       slew's end, which the first backward measure, counting only falls below the value at
+       the clock edge, did not see. The measure now counts a fall below any level already
+       reached. A Miller branch from n1 to out brought it to 3.6 LSB but made two of 16
+       mismatch samples at ff_hot oscillate near code 0, and was taken out. Open.
+     - Row ``settling_backward``, unmet and listed in signoff/pending (9.7 to 95 LSB on the
+       waveforms of the CI run of commit 0fa64c3, which the CI run of commit 6b3be1a reads
+       with the present measure); the known-answer test on the dip
+       (tests/cases/dip_step_up.txt, 95.2 LSB).
    * - R15
      - The datasheet's DNL and INL curves came from the real-number model, while the
        signed-off figures come from the transistor linearity bench.
@@ -366,7 +372,8 @@ A test named here as pending stands in signoff/pending until its part is built.
        ground of R_ref. Closed in the circuit by a folded-cascode first stage and a return run
        of the amplifier's own (doc/design.rst); the bound is unchanged.
      - Row ``superposition_mismatch``, 16 samples at tt and at ff_hot, on the bench
-       superposition, in the CI run; ``make mismatch`` prints it at tt, ss_cold and ff_hot.
+       superposition, in the CI run of commit 0fa64c3 (-0.0078 LSB at worst, at ff_hot);
+       ``make mismatch`` prints it at tt, ss_cold and ff_hot.
        Before the change ``make mismatch`` printed 0.0285 LSB at most at ff_hot (6 of 16
        samples above the bound) and 0.0210 LSB at tt (2 of 31).
    * - R25
@@ -397,7 +404,8 @@ A test named here as pending stands in signoff/pending until its part is built.
      - benches/dac/superposition.sp (codes 0, 1, 2, 4, 8, 240 and 255) with the row
        ``superposition_mismatch`` across 16 samples at tt and ff_hot. Its nominal figure
        agrees with the linearity bench's within 6e-6 LSB at ff_hot.
-     - That row in the CI run, on which the glitch's fourth attempt was judged.
+     - That row in the CI run of commit 0fa64c3, on which the glitch's fourth attempt was
+       judged.
    * - R28
      - A ramp-down from code 255 in CI would take as long as ramp_full, and an en that resets
        the decoder at once would step out from 1.30 V to 0 V.

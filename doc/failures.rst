@@ -189,10 +189,41 @@ Dump side
   so the copy lags isum's rise; 3 pF on isum slows that rise to about 40 mV/ns. The circuit
   kept has a folded-cascode first stage, a 3 pF summing-node capacitor, a copy whose NMOS
   devices are short under cascodes, the compensation capacitor returned to the folding node,
-  and the amplifier's return on its own run. Its full-scale steps move backwards by 0.72 LSB
-  at most (ss_cold, 125 C) over the three corners at -40, 27 and 125 C, and
-  ``settling_backward`` is met. The runs of the attempt used scratch copies of the netlist
+  and the amplifier's return on its own run. By the first backward measure, which counted
+  only falls below the value at the clock edge, its full-scale steps moved backwards by
+  0.73 LSB at most (ss_cold, 125 C) at the three corners at -40 and 125 C in the CI run of
+  commit 0fa64c3, and ``settling_backward`` read as met. The next entry gives the dip that
+  this measure missed. The runs that led to the attempt used scratch copies of the netlist
   with the extracted array, each at one corner.
+- **A dip at the end of the slew, missed by the measure.** The datasheet's plot of the CI
+  run of commit 0fa64c3 showed the full-scale step up ringing near its top. On that run's
+  waveforms out reached 1.318 V at ss_cold, 125 C, 0.23 us after the edge, and then fell to
+  1.040 V within 14 ns. The backward measure then counted only falls below the value at the
+  clock edge, so it read 0.73 LSB and settling_backward passed. Counting a fall below any
+  level already reached (up to the final value), the same waveforms read 9.7 to 95 LSB over
+  the three corners at -40, 27 and 125 C, and the carry ramp 0.04 to 0.25 LSB. A scratch run
+  with the amplifier's nodes saved traced it: the pair's whole tail (45 uA at tt) exceeds a
+  folding sink (37 uA), so while out slews both folding cascodes cut off, fold_b rises to
+  0.95 V and the mirror stops. n1 is then held by nothing. As isum comes back the mirror turns
+  on, n1 rises from 0.42 to 0.70 V in 20 ns, and the second stage sinks 167 uA from out. A
+  Miller branch from n1 to out, which carries no DC current, holds n1: at ss_cold, 125 C,
+  1, 2 and 4 pF alone left 20.5, 4.7 and 4.0 LSB, and 2 pF with 2.5 kOhm 2.3 LSB; with 3 pF
+  and 2.5 kOhm the slew's end dips by 0.12 LSB at most at ss_cold, tt and ff_hot, 125 C and
+  ff_hot, -40 C, and what is left is a sag of up to 3.7 LSB just after the dump copy's lead,
+  7 to 20 ns after the edge (ff_hot, 125 C), where 5 kOhm gave 4.7 to 6.1 LSB. The 3 pF
+  branch with 2.5 kOhm went into commit 1ee1dc8. Its CI run read 0.55 to 3.57 LSB of
+  backward excursion (0.83 LSB at most at ss_cold, 1.62 at tt and 3.57 at ff_hot, each within
+  40 ns of the edge, where out gives back part of the copy's fast lead on the way up and on
+  the way down), phase margins of 71.2 to 76.6 degrees and settling within 1.49 us, with
+  every DC figure the same within 2e-7 LSB. But two of the 16 mismatch samples at ff_hot
+  oscillated while the superposition bench held codes 0 to 8, by some 0.1 V about 0.6 V, and
+  read -151.8 and +60.6 LSB of residual, where the circuit without the branch had met every
+  sample. The branch was taken out again, and ``settling_backward`` stays in
+  signoff/pending at 95 LSB, the figure of the circuit as it stands. Folding sinks that carry
+  more than the tail would keep the cascodes on through the slew, at the cost of supply
+  current and of offset (doc/design.rst), and a Miller branch would then have to be checked
+  across mismatch near code 0 first; neither was run. The scratch runs above used copies of
+  the decks of the CI run of commit 0fa64c3, each at one corner and temperature.
 - **Superposition residual when hot.** The residual reached 0.018 LSB at ff_hot without
   mismatch and up to 0.0285 LSB across mismatch samples, against a 0.02 LSB bound. Replacing
   each block of a scratch copy by an ideal one traced it: with an ideal output amplifier and
@@ -202,8 +233,9 @@ Dump side
   current, 180 uA at code 0 and 52 uA at code 255, also returned on the ground run of R_ref,
   the bias and the converter, and its 0.3 mV of drop moved the reference current with the code
   (-0.015 LSB). The two partly cancelled. The folded-cascode first stage and a return run of
-  the amplifier's own removed both, and the residual is -0.004 LSB at ff_hot and at most
-  0.0066 LSB in magnitude across 16 mismatch samples there.
+  the amplifier's own removed both, and in the CI run of commit 0fa64c3 the residual is
+  -0.0047 LSB at ff_hot and at most 0.0078 LSB in magnitude across 16 mismatch samples
+  there.
 - **A node name used twice, again.** The first folded-cascode cut named its isum-side
   folding node ``fb``, which is already the amplifier's port to R_fb. The operating point
   came out with isum near 0 V and n1 at vdd. Renamed ``fold_b``, the stage biased as planned.
