@@ -95,7 +95,7 @@ passives, supply and temperature (doc/design.rst, Crossings).
 Characteristics
 ---------------
 
-The table gives every row of the specification, from the CI run of commit 0fa64c3. Minimum and
+The table gives every row of the specification, from the CI run of commit 6b3be1a. Minimum and
 maximum are taken over the three corners and every temperature, supply or code that the row
 reaches, and typical is the value at tt and 27 C. A mismatch row gives the worst of its samples.
 The analog figures come from the kit's transistor models with the schematic blocks, the

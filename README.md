@@ -185,6 +185,13 @@ drawn blocks' configurations took under a minute together. It gave SIGNOFF PASS 
 signoff/idac.toml, signoff/idac_array.toml and signoff/idac_rpair.toml, with signoff/pending
 empty.
 
+The clean-clone CI run of commit 6b3be1a, the same circuit with the backward measure as it
+now stands, gave the same values.csv within a relative 1e-6 in every row but the two backward
+rows (ramp_backward 0.039 to 0.248 LSB, settling_backward 9.7 to 95 LSB), and SIGNOFF OPEN
+for signoff/idac.toml with only settling_backward open, as signoff/pending lists. Its spec
+check took 50.4 minutes (3021 s), and the whole run 56.2 minutes (3370 s), exit 0, with
+SIGNOFF PASS for the two drawn blocks' configurations and every planted fault caught.
+
 That is twice the 30-minute aim and 21.7 minutes more than the CI run of commit 13b7f1d
 (39.6 minutes). The runs of the spec check took 472 minutes against 308. The superposition
 bench, new in this run, adds 32 runs and 82.6 of them (16 mismatch samples at tt and 16 at
