@@ -165,10 +165,10 @@ sinks a copy of it from out; at code 255 it flows from out through R_fb.
 
 Two blocks are drawn: the unit-sink array, 101.8 by 275 um (27,995 um²), and the resistor
 pair, 42.45 by 116.66 um (4,952 um²). The devices of the other blocks (converter, bias, output
-amplifier, dump buffer and 19 drivers) add up to about 51,300 um² of gate, resistor and
+amplifier, dump buffer and 19 drivers) add up to about 53,400 um² of gate, resistor and
 capacitor area, mostly the converter's mirror and the output amplifier's capacitors, and we
-estimate them at 77,000 um² once drawn.
-The decoder routes in a core of 49 by 49 um. The DAC should therefore take about 0.11 mm².
+estimate them at 80,000 um² once drawn.
+The decoder routes in a core of 49 by 49 um. The DAC should therefore take about 0.12 mm².
 
 Curves
 ------

@@ -358,6 +358,70 @@ seed 7, 1.4 mV from the limit. That is the folded-cascode stage's offset (sectio
 amplifier: folded cascode and dump copy), and it is the margin that the amplifier should
 win back first.
 
+With the tail below the folding sinks and the n1 damping branch (the circuit of commit
+6b919af), ``make mismatch`` gave the table below (81.5 minutes on the 8 cores, every sample
+met every row). The CI's own 16 samples at tt are in the README, from the CI run that it
+names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - dnl_mismatch, worst
+     - dnl_mismatch, 3 sigma
+     - inl_mismatch, worst
+     - inl_mismatch, 3 sigma
+     - zero_scale_mismatch, worst
+     - zero_scale_mismatch, 3 sigma
+     - gain_error_mismatch, worst
+     - gain_error_mismatch, 3 sigma
+     - superposition_mismatch, worst
+     - superposition_mismatch, 3 sigma
+   * - tt, seed 7
+     - 32
+     - 0.205
+     - 0.0994
+     - 0.248
+     - 0.129
+     - 8.49
+     - 7.44
+     - 0.906
+     - 1.24
+     - -0.0029
+     - 0.00181
+   * - ss_cold
+     - 16
+     - 0.235
+     - 0.144
+     - 0.354
+     - 0.206
+     - 6.88
+     - 7.44
+     - 0.708
+     - 1.21
+     - 0.00083
+     - 0.00088
+   * - ff_hot
+     - 16
+     - 0.169
+     - 0.102
+     - 0.246
+     - 0.147
+     - -4.64
+     - 5.77
+     - 0.679
+     - 0.927
+     - -0.00739
+     - 0.00411
+
+The zero-scale spread widened by about a tenth, to a 3σ of 7.44 mV at tt (seed 7) and at
+ss_cold and 5.77 mV at ff_hot, as the amplifier's own offset across 40 samples at tt, 125 C
+went from a σ of 2.00 to 2.15 mV; its systematic part fell (zero scale without mismatch
+0.47 mV at tt against 0.76). The worst sample is again the 32 at tt with seed 7, at
+8.49 mV, 1.5 mV from the limit. DNL, INL, gain error and superposition move within what new
+draws let us expect, and superposition stays within 0.0074 LSB.
+
 Array layout plan
 -----------------
 
@@ -728,9 +792,10 @@ the 2 us limit.
 Output amplifier: folded cascode and dump copy
 ----------------------------------------------
 
-The section above describes the first output amplifier. The present one keeps its input pair,
-bias mirror, 180 uA load and summing-node clamp, and changes four things, for the full-scale
-glitch (R14) and for superposition when hot (R24).
+The section above describes the first output amplifier. The present one keeps its bias
+mirror, 180 uA load and summing-node clamp, and changes five things, for the full-scale
+glitch (R14) and for superposition when hot (R24): the four below, and the slewing repair of
+the part after them.
 
 **Why the residual grew when hot.** Each block of a scratch copy of the superposition bench
 was replaced by an ideal one at ff_hot (extracted array and pair, the other blocks from their
@@ -779,14 +844,50 @@ code moved the reference current (-0.015 LSB). A stiff rblocks alone raised the 
 The supply current at code 0 rises by some 120 uA (the copy's NMOS half and the folded
 branches), to 0.630 mA at tt and 0.705 mA at ff, 27 C, against the 0.8 mA limit.
 
-**What it leaves open.** While out slews up on a full-scale step, the pair's whole tail
-(45 uA at tt) exceeds a folding sink (37 uA), so both folding cascodes cut off and n1 is held
-by nothing. As isum comes back the mirror turns on, n1 rises from 0.42 to 0.70 V within 20 ns,
-and the second stage sinks some 167 uA from out, which falls by up to 0.26 V (95 LSB at
-ss_cold, 125 C) before the loop takes hold. ``settling_backward`` is therefore unmet and
-listed (doc/failures.rst, Dump side, gives the cause and the Miller branch that was tried and
-taken out). Folding sinks that carry more than the tail would keep the cascodes on through
-the slew; that was not run.
+**Slewing: a tail below the sinks, and n1 damped.** In the circuit of commit 0fa64c3 the
+pair's whole tail (45 uA at tt) exceeded a folding sink (37 uA). While out slewed up on a
+full-scale step both folding cascodes cut off and n1 was held by nothing; as isum came back
+the mirror turned on, n1 rose from 0.42 to 0.70 V within 20 ns, and the second stage pulled
+out down by up to 0.26 V (95 LSB at ss_cold, 125 C). Two changes close it.
+
+* The tail is 30 uA (3 times the bias diode, from 4.5), below the 37 uA sinks, so the
+  cascode on either side always carries at least the difference, 7 uA at tt. n1 keeps the
+  mirror feeding it and the cascode drawing from it through the slew, and spans 0.12 to
+  0.20 V during the step up, against 0.30 to 0.60 V before (``tia_step`` at the three
+  corners at -40 and 125 C, scratch copies with n1 saved). To keep gm, the input devices are three times as wide
+  (225/2, 450 um^2 each), near weak inversion: gm/ID 19 at ss_cold, -40 C and 13 at ff_hot,
+  125 C. The cascodes and the mirror are widened with the branch current (22 uA at tt, from
+  14.5) to keep their densities, the mirror cascode's two replica diodes are 20 um wide
+  instead of 28, which brings the amplifier's systematic offset to -0.5 to +1.4 mV over the
+  corners at -40 and 125 C (``tia_dc``; 0.5 to 1.4 mV before, 0.9 to 2.0 mV with the wider
+  mirror and the old replicas), and the clamp's sense device is 2/15 of the isum-side branch
+  against a 2 uA threshold, so the clamp still opens only near the branch's new floor. A first
+  cut that raised the sinks to 60 uA and kept the 45 uA tail closed the dip as well, but
+  every device of the folding branch then carried 2.6 times its current, and the amplifier's
+  offset across 40 mismatch samples at tt, 125 C rose from a σ of 2.00 to 2.96 mV, with a
+  systematic 2.8 to 7.0 mV; it was not kept. The circuit kept gives a σ of 2.15 mV on the
+  same 40 samples (scratch copies of ``tia_dc`` with the kit's mismatch switched on, seeds 2
+  to 41).
+* A damping branch, 7.5 kOhm (three 2.5 kOhm pieces) and 3 pF in series, from n1 to vss.
+  With the cascodes on, the step no longer fell at the slew's end, but it gave back the dump
+  copy's fast lead within the first 10 ns (17 to 35 LSB in ``tia_step``): the second stage
+  and the compensation branch form a local loop through n1 and out that rang near 100 MHz,
+  and the copy's step excites it. The branch makes n1 resistive at that frequency and leaves
+  0.32 to 0.84 LSB up and 0.25 to 0.70 LSB down in ``tia_step`` (doc/failures.rst, Dump
+  side, gives the sweep of the resistor). Its corner, 7 MHz, lies above the loop's crossover, where its 3 pF is small
+  against n1's Miller capacitance.
+
+On the whole DAC, runs of ``signoff sim signoff/idac.toml BENCH --corner CORNER`` on the work
+tree before commit 6b919af gave: full-scale steps moving backwards by 0.49 to 0.74 LSB
+(ss_cold, 125 C) and settling in 0.75 to 1.21 us up and 0.28 to 0.55 us down (settling, at
+the three corners, in a tree whose mirror-cascode replicas were still 28 um wide); the output
+loop's phase margin 73.7 to 82.6 degrees at crossovers of 2.3 to 4.3 MHz (stability; 92.7 to
+96.9 degrees before, the cost of the faster pair and of the damping branch); a supply current
+of 0.707 mA at ff, 27 C (supply; 0.705 mA before: the lower tail gives back what the wider
+folding branch takes); superposition within -0.0089 LSB across 16 mismatch samples at ff_hot
+and -0.0018 LSB at tt (superposition, the ff_hot run with the 28 um replicas); and -15.7 to
+7.6 degrees with the compensation fault's patch applied (stability, a patched copy of the
+tree). The table below gives the CI run.
 
 **What it costs across mismatch.** The folding sinks xfa and xfb carry 37 uA each at tt at a
 gm/ID near 12.5 (gm 0.47 mS against the input device's 0.25 mS), so their threshold
@@ -801,7 +902,10 @@ folding nodes' headroom at ss_cold; that change was not made or run here. The sy
 offset also grew, to 2.52 mV at the crossing fs, 125 C, 1.62 V (section Crossings), where the
 first amplifier had 0.48 mV at most; with a 3σ random offset of 5.9 mV on top, zero scale
 there would come within some 1.6 mV of its limit, so the offset is the first thing to win
-back in this amplifier.
+back in this amplifier. These are the figures of commit 0fa64c3. With the slewing repair the
+systematic offset is -0.18 to 2.09 mV over the crossings (sf, -40 C) and the zero-scale
+spread a tenth wider, 3σ of 5.8 to 7.4 mV with 8.49 mV in the worst of 32 samples at tt
+(section Unit-sink sizing), so the offset is still the thinnest margin of the amplifier.
 
 The table gives the CI run of commit 0fa64c3 (``signoff run signoff/idac.toml`` by
 ``.ci/run`` on a clean clone), except where a row names another run.
@@ -984,7 +1088,8 @@ in benches/blocks/crossings.toml:
 Where the range leaves the supply free we take 1.62 V, because every stack of the converter
 and the amplifiers hangs from vdd, while the sink stack under isum is set by vref and does not
 see the supply. Figures come from the schematic blocks with the extracted array and resistor
-pair, at commit 0fa64c3 (``make crossings`` in a clean clone of that commit, which runs ``signoff sim
+pair, on the circuit of commit 6b919af (``make crossings`` in the work tree before the commit,
+which differed from it only in comments, and which runs ``signoff sim
 benches/blocks/crossings.toml v2i_dc v2i_loop tia_dc tia_loop tia_step array_dc driver_tran
 v2i_startup rpair_ratio --out build/crossings -j 3``). Each column is named after the row of
 signoff/idac.toml or signoff/idac_rpair.toml whose bound applies, and a value that misses it is
@@ -999,14 +1104,26 @@ their own bias, and the mirror runs at half the current density with a level shi
 diode loop (doc/failures.rst gives the attempts). In the run below every value meets its
 bound.
 
-The output amplifier's table is that of the folded-cascode amplifier with the dump copy. Its
-settling columns come from tia_step, which now holds the blocks around the amplifier, so they
-are 0.68 to 1.30 us where the first amplifier's bench, on the amplifier alone, read 0.23 to
-0.56 us; the whole-DAC settling rows at the locked corners are 0.75 to 1.18 us. Its phase
-margin is 91.5 to 97 degrees (first amplifier 75.9 to 85.4), and its systematic offset 0.53
-to 2.52 mV (fs, 125 C; first amplifier -0.48 to 0.17 mV), within the ±10 mV of zero scale.
-The tail's margin is smallest at sf, -40 C (0.074 V, as before). The other tables are the
-same, figure for figure, as in the run at commit 13b7f1d.
+The output amplifier's table is that of the folded-cascode amplifier with the dump copy, its
+tail below the folding sinks and n1 damped (section Output amplifier: folded cascode and dump
+copy). Its settling columns come from tia_step, which holds the blocks around the amplifier:
+0.75 to 1.24 us up and 0.28 to 0.59 us down. Its phase margin is 75.6 to 79.7 degrees
+(91.5 to 97 with the 45 uA tail and no damping branch, commit 0fa64c3), and its systematic
+offset -0.18 to 2.09 mV (sf, -40 C; 0.53 to 2.52 mV at commit 0fa64c3), within the ±10 mV of
+zero scale. The tail's margin is smallest at sf, -40 C, 0.160 V where it was 0.074 V, because
+the wider pair at a lower current needs less V_SG. The other tables are the same, figure for
+figure, as in the run at commit 0fa64c3.
+
+tia_step does not print the backward excursion, so it was read from scratch copies of the
+run's tia_step decks with out saved, by the same measure as the settling bench
+(measure/settling.py). It misses the 1 LSB of ``settling_backward`` at four of the eleven
+crossings: 2.54 LSB up and 1.79 down at sf, -40 C; 1.48 up and 1.93 down at ff with high
+passives, -40 C; 1.56 up at sf, 125 C; 1.32 up at ss with low passives, -40 C. The other
+seven read 0.17 to 0.96 LSB. In each miss out first leads on the dump copy's step and then
+gives a few millivolts back within 10 to 30 ns, while isum is still moving (to 0.23 V on the
+way up at sf, -40 C) and the growing current through R_fb loads out before the main loop has
+taken over. The damping resistor is not the cause: 5 and 10 kOhm in place of 7.5 kOhm moved
+the misses between 0.7 and 3.6 LSB without closing them. signoff/pending lists it.
 
 .. list-table:: Converter operating point
    :header-rows: 1
@@ -1220,93 +1337,93 @@ same, figure for figure, as in the run at commit 13b7f1d.
      - settling (us), <= 2
      - settling_down (us), <= 2
    * - ss_hot (ss, 1.62 V, 125 C, high)
-     - 0.89
-     - 0.123
-     - 0.35
-     - 0.163
-     - 97
-     - 1.18
-     - 0.535
-   * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
-     - 1.03
-     - 0.141
-     - 0.442
-     - 0.13
-     - 93.8
-     - 1
-     - 0.39
-   * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
      - 0.525
-     - 0.0735
-     - 0.59
+     - 0.0696
+     - 0.473
+     - 0.164
+     - 79.5
+     - 1.21
+     - 0.546
+   * - ff_hot_1v62 (ff, 1.62 V, 125 C, low)
+     - 0.069
+     - 0.00399
+     - 0.581
+     - 0.131
+     - 75.6
+     - 0.923
+     - 0.361
+   * - ff_cold_1v98 (ff, 1.98 V, -40 C, low)
+     - 0.251
+     - 0.0341
+     - 0.694
      - 0.529
-     - 91.7
-     - 0.752
-     - 0.279
+     - 78.3
+     - 0.746
+     - 0.282
    * - ss_rlow_cold (ss, 1.62 V, -40 C, low)
      - 1.51
-     - 0.209
-     - 0.098
+     - 0.206
+     - 0.191
      - 0.2
-     - 91.5
-     - 0.679
-     - 0.27
+     - 76.1
+     - 0.754
+     - 0.282
    * - ss_rlow_hot (ss, 1.62 V, 125 C, low)
-     - 0.995
-     - 0.137
-     - 0.304
-     - 0.145
-     - 93.9
-     - 0.89
-     - 0.339
+     - 0.623
+     - 0.083
+     - 0.434
+     - 0.146
+     - 75.7
+     - 0.907
+     - 0.331
    * - ff_rhigh_cold (ff, 1.62 V, -40 C, high)
-     - 0.801
-     - 0.11
-     - 0.274
-     - 0.201
-     - 94.3
-     - 1.07
-     - 0.473
-   * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
-     - 0.808
-     - 0.111
-     - 0.492
-     - 0.15
-     - 97
-     - 1.3
-     - 0.615
-   * - sf_cold (sf, 1.62 V, -40 C, typical)
-     - 1.71
-     - 0.236
-     - 0.074
-     - 0.212
-     - 93.4
-     - 0.944
-     - 0.4
-   * - sf_hot (sf, 1.62 V, 125 C, typical)
-     - 0.678
-     - 0.0916
-     - 0.287
-     - 0.162
-     - 95.9
-     - 1.14
-     - 0.475
-   * - fs_cold (fs, 1.62 V, -40 C, typical)
-     - 1
-     - 0.139
-     - 0.302
-     - 0.187
-     - 92.6
-     - 0.814
-     - 0.342
-   * - fs_hot (fs, 1.62 V, 125 C, typical)
-     - 2.52
-     - 0.352
-     - 0.512
-     - 0.13
-     - 94.9
+     - 0.623
+     - 0.0827
+     - 0.369
+     - 0.202
+     - 79.7
      - 1.06
-     - 0.474
+     - 0.514
+   * - ff_rhigh_hot (ff, 1.62 V, 125 C, high)
+     - -0.178
+     - -0.0297
+     - 0.622
+     - 0.151
+     - 79.5
+     - 1.24
+     - 0.591
+   * - sf_cold (sf, 1.62 V, -40 C, typical)
+     - 2.09
+     - 0.286
+     - 0.16
+     - 0.212
+     - 77.7
+     - 0.951
+     - 0.442
+   * - sf_hot (sf, 1.62 V, 125 C, typical)
+     - 0.376
+     - 0.047
+     - 0.41
+     - 0.162
+     - 77.6
+     - 1.1
+     - 0.486
+   * - fs_cold (fs, 1.62 V, -40 C, typical)
+     - 0.763
+     - 0.104
+     - 0.404
+     - 0.187
+     - 78.1
+     - 0.868
+     - 0.352
+   * - fs_hot (fs, 1.62 V, 125 C, typical)
+     - 0.418
+     - 0.0537
+     - 0.65
+     - 0.132
+     - 78
+     - 1.05
+     - 0.437
 
 .. list-table:: Array and drivers
    :header-rows: 1

@@ -22,7 +22,7 @@ A test named here as pending stands in signoff/pending until its part is built.
        -40 C, so neither OTA biases.
      - Serious
      - lvt PMOS pairs in their own n-wells tied to the tail, 400 um^2 in the converter and
-       150 um^2 in the output amplifier.
+       450 um^2 in the output amplifier.
      - Rows ``v2i_tail_margin`` and ``tia_tail_margin`` (at least 50 mV over V_DSsat at every
        corner and at -40 and 125 C); row ``zero_scale_mismatch``.
    * - DR2
@@ -282,11 +282,16 @@ A test named here as pending stands in signoff/pending until its part is built.
        slew's end, which the first backward measure, counting only falls below the value at
        the clock edge, did not see. The measure now counts a fall below any level already
        reached. A Miller branch from n1 to out brought it to 3.6 LSB but made two of 16
-       mismatch samples at ff_hot oscillate near code 0, and was taken out. Open.
-     - Row ``settling_backward``, unmet and listed in signoff/pending (9.7 to 95 LSB on the
-       waveforms of the CI run of commit 0fa64c3, which the CI run of commit 6b3be1a reads
-       with the present measure); the known-answer test on the dip
-       (tests/cases/dip_step_up.txt, 95.2 LSB).
+       mismatch samples at ff_hot oscillate near code 0, and was taken out. The fifth
+       attempt, kept: the pair's tail is below the folding sinks, so neither cascode cuts off
+       while out slews, and a 7.5 kOhm and 3 pF branch from n1 to vss damps the local loop
+       that gave back the dump copy's lead (doc/design.rst, Output amplifier: folded cascode
+       and dump copy). Met at the locked corners; four of the eleven crossing corners still
+       read 1.3 to 2.5 LSB (doc/design.rst, Crossings), so the finding stays open there.
+     - Row ``settling_backward``, met at the locked corners (doc/design.rst gives the runs);
+       its crossing figures are listed in signoff/pending; the known-answer test on the dip
+       (tests/cases/dip_step_up.txt, 95.2 LSB); row ``superposition_mismatch`` at tt and
+       ff_hot, where the Miller branch had failed.
    * - R15
      - The datasheet's DNL and INL curves came from the real-number model, while the
        signed-off figures come from the transistor linearity bench.
@@ -372,7 +377,9 @@ A test named here as pending stands in signoff/pending until its part is built.
        ground of R_ref. Closed in the circuit by a folded-cascode first stage and a return run
        of the amplifier's own (doc/design.rst); the bound is unchanged.
      - Row ``superposition_mismatch``, 16 samples at tt and at ff_hot, on the bench
-       superposition, in the CI run of commit 0fa64c3 (-0.0078 LSB at worst, at ff_hot);
+       superposition, in the CI run of commit 0fa64c3 (-0.0078 LSB at worst, at ff_hot) and
+       again with the slewing repair (doc/design.rst, Output amplifier: folded cascode and
+       dump copy);
        ``make mismatch`` prints it at tt, ss_cold and ff_hot.
        Before the change ``make mismatch`` printed 0.0285 LSB at most at ff_hot (6 of 16
        samples above the bound) and 0.0210 LSB at tt (2 of 31).

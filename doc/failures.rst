@@ -224,6 +224,39 @@ Dump side
   current and of offset (doc/design.rst), and a Miller branch would then have to be checked
   across mismatch near code 0 first; neither was run. The scratch runs above used copies of
   the decks of the CI run of commit 0fa64c3, each at one corner and temperature.
+- **The fifth attempt: a tail below the sinks, and n1 damped.** The folding sinks were first
+  raised to 60 uA under the 45 uA tail. That kept both cascodes on and the slew's end no
+  longer fell, but every device of the folding branch then carried 2.6 times its current:
+  the amplifier's offset across 40 mismatch samples at tt, 125 C rose from a σ of 2.00 to
+  2.96 mV, with 2.8 to 7.0 mV of systematic offset, so it was not kept. The tail went down
+  to 30 uA instead, under the 37 uA sinks, with the input devices three times as wide to
+  keep their gm (doc/design.rst, Output amplifier: folded cascode and dump copy). The slew's
+  end was then clean, but the step up still fell back 17 to 35 LSB within its first 10 ns
+  in ``tia_step`` (ff_hot, 125 C at worst). Saving n1, fold_a and fold_b traced it: the
+  dump copy's step lifts out by 0.14 V within 5 ns, the compensation capacitor carries that
+  into fold_a, the cascode xca draws less from n1, n1 rises from 0.52 to 0.68 V, and the
+  second stage pulls out back by 95 mV before the main loop takes over. The local loop from
+  n1 through the second stage, out, the capacitor and the cascode back to n1 has two
+  integrators above the branch's own corner (n1's few hundred femtofarads and out's load)
+  and rang near 100 MHz, and the copy's step excites it. The circuit before this attempt fell
+  back the same way (26 LSB at ff_hot, 125 C, on the same bench) before its slew-end dip. A
+  low-pass filter on the copy's gate line removed the lead (0.58 LSB up at ff_hot, 125 C
+  with 20 ns) but let the step down start the wrong way again (28 to 48 LSB), as before the
+  copy. A series resistor and capacitor from n1 to vss damp the ring: with 3 pF, 1, 2, 5, 10
+  and 20 kOhm left 24, 18, 3.1, 0.9 and 12 LSB on the step up at ff_hot, 125 C, and 7 kOhm
+  0.26 to 0.84 LSB up and 0.28 to 0.67 LSB down at the three corners at -40 and 125 C and at
+  tt, 27 C. The circuit keeps 7.5 kOhm (three 2.5 kOhm pieces) and 3 pF, which gave 0.32 to
+  0.84 LSB up and 0.25 to 0.70 LSB down on the same runs. These
+  runs used scratch copies of the ``tia_step`` decks with the nodes saved, one corner and
+  temperature each; the whole DAC's figures are in doc/design.rst.
+- **Still backwards at four crossings.** The same measure on scratch copies of the tia_step
+  decks of ``make crossings`` read 1.32 to 2.54 LSB at sf, -40 and 125 C, at ff with high
+  passives, -40 C, and at ss with low passives, -40 C, where the locked corners read at most
+  0.84 LSB on that bench. Here out gives back a few millivolts of the copy's lead 10 to 30 ns
+  after the edge, while isum is still moving and the current through R_fb grows faster than
+  the main loop takes over. A damping resistor of 5 or 10 kOhm instead of 7.5 kOhm moved these
+  figures between 0.7 and 3.6 LSB without closing them, so the damping branch is not the
+  cause. Not yet fixed; signoff/pending lists it (doc/design.rst, Crossings).
 - **Superposition residual when hot.** The residual reached 0.018 LSB at ff_hot without
   mismatch and up to 0.0285 LSB across mismatch samples, against a 0.02 LSB bound. Replacing
   each block of a scratch copy by an ideal one traced it: with an ideal output amplifier and

@@ -69,23 +69,22 @@ given.
 | detailed-route violations | 0 | 0 | `flow` |
 
 The carry ramp does not step backwards: the dump side of every switch pair is held at vref,
-and the largest backward excursion within any one-code step is 0.25 LSB. Full-scale steps
-still move out the wrong way, and signoff/pending lists the project row settling_backward. The
-output amplifier now sinks a copy of the dump current from out, its first stage is a folded
-cascode with cascode compensation, and isum carries 3 pF (doc/design.rst, Output amplifier:
-folded cascode and dump copy). That removed the first circuit's glitch in the first 3 ns of
-the step (11.0 LSB by the first measure), but while out slews up the amplifier's folding
-cascodes cut off, and at the end of the slew out falls by up to 95 LSB (0.26 V, ss_cold,
-125 C) for some 20 ns. The first backward measure counted only falls below the value at the
-clock edge and missed it; the measure now counts a fall below any level a step has already
-reached. A Miller branch from n1 to out brought the dip to 3.6 LSB but made two of 16 mismatch
-samples at ff_hot oscillate near code 0 in CI, and was taken out (doc/failures.rst, Dump side,
-gives the attempts). The same amplifier keeps the superposition residual, the bound that lets
-256-code DNL and INL be built from 21 measured codes, within 0.0078 LSB across 16 mismatch
-samples at ff_hot, where it had reached 0.0285 LSB against its 0.02 LSB bound. Its other costs
-are a wider zero-scale spread across mismatch (3σ 5.5 to 6.8 mV, against 1.8 to 3.8 mV) and
-some 120 uA more supply current. The model's half-way crossing is within 2 ns of the
-transistors at every corner.
+and the largest backward excursion within any one-code step is README_RAMP_BACK LSB. Full-scale steps no
+longer move backwards past 1 LSB at the locked corners (README_SETTLE_BACK LSB at most). The output
+amplifier sinks a copy of the dump current from out, its first stage is a folded cascode with
+cascode compensation, and isum carries 3 pF; that removed the first circuit's glitch in the
+first 3 ns of a step (11.0 LSB). Its pair's tail now sits below the folding sinks, so neither
+cascode cuts off while out slews, where at commit 0fa64c3 the end of the slew up fell by up to
+95 LSB, and a 7.5 kOhm and 3 pF branch from n1 to vss damps the local loop that the copy's
+step made ring (doc/design.rst, Output amplifier: folded cascode and dump copy;
+doc/failures.rst, Dump side, gives the five attempts). At four of the eleven crossing corners
+of `make crossings` the steps still move back 1.3 to 2.5 LSB, and signoff/pending lists that.
+The same amplifier keeps the superposition residual, the bound that lets 256-code DNL and INL
+be built from 21 measured codes, within README_SUP_FF LSB across 16 mismatch samples at ff_hot,
+where the first amplifier reached 0.0285 LSB against its 0.02 LSB bound. Its costs are a wider
+zero-scale spread across mismatch than the first amplifier's (README_ZERO_SPREAD) and some 120 uA
+more supply current; the output loop's phase margin is README_PM degrees. The model's
+half-way crossing is within README_MODEL_NS ns of the transistors at every corner.
 
 The planted faults are caught: sink_length on the extracted array's own DNL (array_dnl) in
 signoff/idac_array.toml and again on the model's DNL, compensation_branch on the output
