@@ -95,7 +95,7 @@ passives, supply and temperature (doc/design.rst, Crossings).
 Characteristics
 ---------------
 
-The table gives every row of the specification, from the CI run of commit 6b3be1a. Minimum and
+The table gives every row of the specification, from the CI run of commit 59e41a7. Minimum and
 maximum are taken over the three corners and every temperature, supply or code that the row
 reaches, and typical is the value at tt and 27 C. A mismatch row gives the worst of its samples.
 The analog figures come from the kit's transistor models with the schematic blocks, the
@@ -107,14 +107,14 @@ decoder routed through the sky130hd OpenROAD flow.
 
 Notes on the table:
 
-- A full-scale step up falls back by up to 0.26 V (95 LSB, ss_cold, 125 C) for some 20 ns at
-  the end of its slew, about 0.23 us after the clock edge, because the output amplifier's
-  folding cascodes cut off while out slews. The project holds moves against the step to 1 LSB,
-  and that row is open (doc/failures.rst, Dump side). The first few nanoseconds after the
-  edge no longer move backwards, and one-code steps, such as the midscale carry, move
-  backwards by at most 0.25 LSB.
+- Full-scale steps move against their direction by at most 0.73 LSB at the three
+  corners at -40 and 125 C, and one-code steps, such as the midscale carry, by at most
+  0.21 LSB; the project holds both to 1 LSB. At four of the eleven crossing corners
+  that ``make crossings`` runs (sf at -40 and 125 C, ff with high passives and ss with low
+  passives at -40 C) the amplifier's step bench reads 1.3 to 2.5 LSB a few tens of
+  nanoseconds after the edge, and the project lists it as open (doc/design.rst, Crossings).
 - The superposition residual, code 255 against code 240 with the four binary steps added, is
-  within 0.0078 LSB across 16 mismatch samples at tt and 16 at ff_hot, so the 256-code DNL and
+  within 0.0074 LSB across 16 mismatch samples at tt and 16 at ff_hot, so the 256-code DNL and
   INL that the linearity bench builds from 21 measured codes hold (bound 0.02 LSB).
 - Noise was not simulated.
 
@@ -135,31 +135,31 @@ Timing
      - 0.399
      - driver_tran
    * - slew rate of out, the line through 20% and 50% of a full-scale step (V/us)
-     - 3.51
-     - 3.64
-     - 2.57
+     - 2.44
+     - 2.03
+     - 2.70
      - tia_step
    * - settling, 0 to 255 (us)
-     - 1.07
-     - 1.18
-     - 0.96
+     - 1.04
+     - 1.21
+     - 0.88
      - settling
    * - settling, 255 to 0 (us)
-     - 0.45
-     - 0.54
-     - 0.37
+     - 0.44
+     - 0.55
+     - 0.33
      - settling
 
 Settling is timed from the clock edge that registers the code to the last crossing of a
 0.5 LSB band. The worst of -40, 27 and 125 C is given for the step up, and of -40 and 125 C
-for the step down. The figures come from the CI run of commit 0fa64c3. rst_n is released
+for the step down. The figures come from the CI run of commit 59e41a7. rst_n is released
 without regard to clk, and a release next to an edge can delay the first code by one cycle.
 
 Supply current and area
 -----------------------
 
 The supply current at 1.8 V and 27 C over the three process corners is 0.58 to 0.71 mA at
-code 0 and 0.39 to 0.45 mA at code 255, in the CI run of commit 0fa64c3. At code 0 the
+code 0 and 0.39 to 0.45 mA at code 255, in the CI run of commit 59e41a7. At code 0 the
 elements' current flows from vdd through the dump buffer's follower, and the output amplifier
 sinks a copy of it from out; at code 255 it flows from out through R_fb.
 
@@ -178,13 +178,13 @@ The curves below are drawn by doc/plots.py from the recorded runs named in each 
 .. figure:: transfer_model.png
 
    Transfer function of the real-number model at the three corners, from the parameters that
-   the model bench wrote in the CI run of commit 0fa64c3.
+   the model bench wrote in the CI run of commit 59e41a7.
 
 .. figure:: linearity_extracted.png
 
    DNL and endpoint INL of all 256 codes on transistors with the extracted array and resistor
    pair, built by measure/linearity.py from the linearity bench's own runs at the three corners
-   and its 16 mismatch samples at tt, in the CI run of commit 0fa64c3. These are the runs that
+   and its 16 mismatch samples at tt, in the CI run of commit 59e41a7. These are the runs that
    the DNL and INL rows judge.
 
 .. figure:: linearity_model.png
@@ -197,8 +197,7 @@ The curves below are drawn by doc/plots.py from the recorded runs named in each 
 .. figure:: settling_extracted.png
 
    Full-scale steps up and down into 2 pF on transistors with the extracted array and resistor
-   pair, settling bench at each corner's own temperature (the CI run of commit 0fa64c3). The
-   step up falls back near the top of its slew, the open row settling_backward.
+   pair, settling bench at each corner's own temperature (the CI run of commit 59e41a7).
 
 .. figure:: array.png
 
@@ -215,8 +214,8 @@ Model
 model/idac_model.sv is the real-number model for the chip's simulations. It contains the
 product's decoder, so its registers and reset are those of the RTL, and it reads one parameter
 file given by ``+parameters=FILE``. The files model/idac_model.CORNER.txt hold the parameters
-of each corner as the model bench wrote them in the CI run of commit 0fa64c3, and
+of each corner as the model bench wrote them in the CI run of commit 59e41a7, and
 model/ideal.txt the ideal ones. At the 17
-major-carry codes the model agrees with the transistors within 0.049 LSB, and its step
+major-carry codes the model agrees with the transistors within 0.057 LSB, and its step
 crosses half way within 2 ns of theirs. doc/design.rst gives its equation and the
 bench that makes each parameter.

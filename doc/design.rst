@@ -907,8 +907,10 @@ systematic offset is -0.18 to 2.09 mV over the crossings (sf, -40 C) and the zer
 spread a tenth wider, 3σ of 5.8 to 7.4 mV with 8.49 mV in the worst of 32 samples at tt
 (section Unit-sink sizing), so the offset is still the thinnest margin of the amplifier.
 
-The table gives the CI run of commit 0fa64c3 (``signoff run signoff/idac.toml`` by
-``.ci/run`` on a clean clone), except where a row names another run.
+The table gives the CI run of commit 59e41a7 (``signoff run signoff/idac.toml`` by
+``.ci/run`` on a clean clone), the circuit of commit 6b919af, except where a row names another
+run. The figures in brackets are those of the CI run of commit 0fa64c3, with the 45 uA tail
+and no damping branch.
 
 .. list-table:: Output amplifier with folded cascode and dump copy (extracted array and pair)
    :header-rows: 1
@@ -917,36 +919,35 @@ The table gives the CI run of commit 0fa64c3 (``signoff run signoff/idac.toml`` 
      - Value
      - Run
    * - superposition residual, no mismatch, tt / ss_cold / ff_hot
-     - -0.0009 / +0.0001 / -0.0047 LSB (first circuit 0.013 / 0.011 / 0.018)
+     - -0.0011 / +0.0001 / -0.0052 LSB (-0.0009 / +0.0001 / -0.0047; first circuit 0.013 /
+       0.011 / 0.018)
      - row ``superposition``, from the linearity bench
    * - superposition residual, 16 mismatch samples at tt / at ff_hot
-     - -0.0017 to -0.00002 / -0.0078 to -0.0025 LSB (first circuit up to 0.0285 LSB at
-       ff_hot)
+     - -0.0018 to -0.0002 / -0.0074 to -0.0026 LSB (-0.0017 to -0.00002 / -0.0078 to
+       -0.0025; first circuit up to 0.0285 LSB at ff_hot)
      - row ``superposition_mismatch``, superposition bench
    * - full-scale steps, backward excursion, every corner at -40 and 125 C
-     - 9.7 to 95 LSB (ss_cold, 125 C), a fall at the end of the slew up; 0.46 to 0.73 LSB by
-       the first measure, which counted only falls below the value at the clock edge; the
-       first circuit 11.0 LSB by the first measure
-     - row ``settling_backward`` (unmet, listed), settling bench; the present measure applied
-       to that run's waveforms
+     - 0.45 to 0.73 LSB (tt, -40 C) (9.7 to 95 LSB, a fall at the end of the slew up)
+     - row ``settling_backward``, settling bench
    * - settling, 0 to 255 and 255 to 0, every corner
-     - 0.75 to 1.18 us and 0.28 to 0.54 us
+     - 0.75 to 1.21 us and 0.28 to 0.55 us (0.75 to 1.18 and 0.28 to 0.54)
      - rows ``settling`` and ``settling_down``
    * - phase margin, output loop, every corner at -40, 27 and 125 C
-     - 92.7 to 96.9 degrees, crossover 2.9 to 5.1 MHz
+     - 73.7 to 82.6 degrees, crossover 2.3 to 4.3 MHz (92.7 to 96.9 degrees, 2.9 to 5.1 MHz)
      - row ``pm_output``, stability bench
    * - amplifier alone: phase margin, DC loop gain, crossover
-     - 94.1 to 95.7 degrees, 78.9 to 86.4 dB, 4.2 to 4.9 MHz
-     - ``signoff sim signoff/idac.toml tia_loop``, at each corner, work tree of
-       this change (no row; not in CI)
+     - 76.5 to 85.6 degrees, 76.3 to 84.4 dB, 3.1 to 4.0 MHz (94.1 to 95.7 degrees, 78.9 to
+       86.4 dB, 4.2 to 4.9 MHz)
+     - ``signoff sim signoff/idac.toml tia_loop`` at each corner, work tree before commit
+       6b919af with the mirror-cascode replicas still 28 um wide (no row; not in CI)
    * - margins, amplifier and dump buffer, every corner at -40 and 125 C
-     - tail 0.132 V, second stage 0.163 V, dump buffer 0.105 V
+     - tail 0.219 V, second stage 0.164 V, dump buffer 0.105 V (0.132, 0.163, 0.105)
      - rows ``tia_tail_margin``, ``tia_second_stage_margin`` and ``dump_margin``
    * - supply current at 1.8 V, 27 C, tt / ss_cold / ff_hot
-     - 0.630 / 0.581 / 0.705 mA (first circuit 0.511 / 0.472 / 0.571)
+     - 0.632 / 0.582 / 0.707 mA (0.630 / 0.581 / 0.705; first circuit 0.511 / 0.472 / 0.571)
      - row ``supply_current``
    * - zero scale across 16 mismatch samples at tt, worst and 3σ
-     - +5.42 mV and 5.94 mV (first circuit -1.32 and 1.83 mV)
+     - +5.24 mV and 6.57 mV (+5.42 and 5.94; first circuit -1.32 and 1.83 mV)
      - row ``zero_scale_mismatch``
 
 Drivers and timing
@@ -1571,19 +1572,19 @@ unreadable parameter.
      - 0.399
    * - slew rate, the line through 20% and 50% of the step (V/us)
      - tia_step
-     - 3.508
-     - 3.638
-     - 2.572
+     - 2.440
+     - 2.028
+     - 2.699
    * - tau, from 50 LSB to 10 LSB of error (ns)
      - tia_step
-     - 56.4
-     - 53.0
-     - 40.0
+     - 46.8
+     - 39.1
+     - 54.1
    * - lead
      - tia_step
-     - 0.140
-     - 0.145
-     - 0.188
+     - 0.165
+     - 0.169
+     - 0.187
 
 benches/blocks/model_currents.sp holds every element drain at vref less a closed switch's 10 mV, with
 the converter, bias, rail network, dump buffer and output amplifier as in idac_core and the
@@ -1597,7 +1598,7 @@ R_fb at tt (5.50766 against 5.50779 kOhm). The model keeps both parameters, so i
 circuit if either moves again.
 
 The parameters in the table are those that the model bench wrote in the CI run of commit
-0fa64c3 (``signoff run signoff/idac.toml`` by ``.ci/run`` on a clean clone), and
+59e41a7 (``signoff run signoff/idac.toml`` by ``.ci/run`` on a clean clone), and
 model/idac_model.CORNER.txt are copies of its files. tia_step now holds the converter, bias,
 extracted array, rails, dump buffer and resistor pair around the output amplifier and steps
 every element at once through switch pairs of the drivers' sizes, because the amplifier's copy
@@ -1612,7 +1613,7 @@ and a whole-circuit transient of its own, benches/dac/model_codes.sp, at the 17 
 its run folder, runs the model in Icarus on the same stimulus and on a 256-code ramp, and
 prints the model's error against the transistors at the 17 codes, the difference of the
 half-way crossing times of the step from 0 to 255, and the model's DNL and INL. The CI run of
-commit 0fa64c3 gave these figures:
+commit 59e41a7 gave these figures:
 
 .. list-table:: Model against the transistors (extracted array and resistor pair)
    :header-rows: 1
@@ -1624,14 +1625,14 @@ commit 0fa64c3 gave these figures:
      - ff_hot
    * - error_lsb, largest of the 17 codes
      - 0.25 LSB
-     - 0.0012
-     - 0.017
-     - 0.049
+     - 0.0016
+     - 0.018
+     - 0.057
    * - halfway_ns, model less transistors
      - ±20 ns
      - -1.7
-     - -1.0
-     - -1.9
+     - -1.2
+     - -1.7
    * - dnl_lsb of the model's 256 codes
      - 0.5 LSB
      - 0.0043
@@ -1648,7 +1649,7 @@ model was 27 ns late at tt, because the output amplifier moves some 60 mV within
 ns, so the model passes a share ``lead`` at once. With tia_step on the output amplifier alone,
 fed by 20 ideal unit currents, the model was 5.4 to 16.8 ns late, most at ss_cold, where the
 amplifier's tail in the whole circuit was 11% above what the bench fed it (doc/failures.rst).
-With the surrounding blocks in tia_step it is 1.0 to 1.9 ns early at the three corners. The
+With the surrounding blocks in tia_step it is 1.2 to 1.7 ns early at the three corners. The
 model bench does not run with mismatch samples in CI, because its block benches draw other
 mismatch than the whole circuit's transient.
 

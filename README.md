@@ -27,36 +27,33 @@ together as one block, idac_rpair.
 
 ## Results
 
-Every figure below comes from the CI run of commit 0fa64c3 (`signoff run` on each configuration,
+Every figure below comes from the CI run of commit 59e41a7 (`signoff run` on each configuration,
 called by `.ci/run` on a clean clone), with the kit's models, the schematic blocks, the
 extracted unit-sink array and the extracted resistor pair, the real-number model in Icarus, and
-the decoder through the sky130hd OpenROAD flow. The three backward excursions are read from
-that run's waveforms by the backward measure as it now stands (measure/settling.py), which
-the CI run of commit 6b3be1a, on the same circuit, applies. signoff/pending lists what is not
-yet met. Where a row runs at several temperatures, codes or supply ramps, the worst value is
+the decoder through the sky130hd OpenROAD flow. signoff/pending lists what is not yet met. Where a row runs at several temperatures, codes or supply ramps, the worst value is
 given.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | ramp_full, smallest step of codes 0 to 255 | ≥ 0.5 LSB | 0.996 | tt only | tt only | `ramp_full` |
-| ramp_full, overlap step of two segments, difference | ≤ 0.01 LSB | 0.00041 | tt only | tt only | `ramp_full` |
+| ramp_full, overlap step of two segments, difference | ≤ 0.01 LSB | 0.00040 | tt only | tt only | `ramp_full` |
 | ramp, smallest step of codes 112 to 144 and back | ≥ 0.5 LSB | 0.996 | 0.995 | 0.997 | `ramp` |
-| ramp, largest backward excursion within a step | ≤ 1 LSB | 0.039 | 0.248 | 0.060 | `ramp` |
-| DNL | ≤ 0.5 LSB | 0.0040 | 0.0043 | 0.0029 | `linearity` |
-| INL | ≤ 1 LSB | 0.0039 | 0.0051 | 0.0073 | `linearity` |
-| zero scale | ±10 mV | 0.76 mV | 1.45 mV | 0.36 mV | `linearity` |
-| gain error | ±3% | 0.03% | -0.10% | 0.11% | `linearity` |
-| superposition residual, code 255 against 240 and the binary steps | ±0.02 LSB | -0.0009 | 0.0001 | -0.0047 | `linearity` |
-| settling, code 0 to 255 | ≤ 2 us | 1.07 us | 1.18 us | 0.96 us | `settling` |
-| settling, code 255 to 0 | ≤ 2 us | 0.45 us | 0.54 us | 0.37 us | `settling` |
-| full-scale steps, backward excursion (unmet, listed) | ≤ 1 LSB | 76.0 | 95.0 | 29.3 | `settling` |
-| phase margin, output loop, codes 0 and 255 | ≥ 50° | 94.1° | 95.3° | 92.7° | `stability` |
+| ramp, largest backward excursion within a step | ≤ 1 LSB | 0.037 | 0.209 | 0.057 | `ramp` |
+| DNL | ≤ 0.5 LSB | 0.0039 | 0.0043 | 0.0028 | `linearity` |
+| INL | ≤ 1 LSB | 0.0036 | 0.0051 | 0.0080 | `linearity` |
+| zero scale | ±10 mV | 0.47 mV | 1.45 mV | -0.66 mV | `linearity` |
+| gain error | ±3% | 0.02% | -0.10% | 0.11% | `linearity` |
+| superposition residual, code 255 against 240 and the binary steps | ±0.02 LSB | -0.0011 | 0.0001 | -0.0052 | `linearity` |
+| settling, code 0 to 255 | ≤ 2 us | 1.04 us | 1.21 us | 0.88 us | `settling` |
+| settling, code 255 to 0 | ≤ 2 us | 0.44 us | 0.55 us | 0.33 us | `settling` |
+| full-scale steps, backward excursion | ≤ 1 LSB | 0.73 | 0.72 | 0.60 | `settling` |
+| phase margin, output loop, codes 0 and 255 | ≥ 50° | 77.8° | 80.3° | 73.7° | `stability` |
 | phase margin, converter loop | ≥ 50° | 77.4° | 78.6° | 76.2° | `stability` |
 | start-up to code 128 settled | ≤ 10 us | 4.21 us | 4.56 us | 3.85 us | `startup` |
-| supply current at 1.8 V, 27 C | ≤ 0.8 mA | 0.630 mA | 0.581 mA | 0.705 mA | `supply` |
-| shift for a 100 mV supply step (stretch) | ≤ 0.5 LSB | 0.0072 | 0.035 | 0.0069 | `supply_step` |
-| model against transistors, 17 major-carry codes | ≤ 0.25 LSB | 0.0012 | 0.017 | 0.049 | `model` |
-| model less transistors, half-way crossing of 0 to 255 | ±20 ns | -1.7 ns | -1.0 ns | -1.9 ns | `model` |
+| supply current at 1.8 V, 27 C | ≤ 0.8 mA | 0.632 mA | 0.582 mA | 0.707 mA | `supply` |
+| shift for a 100 mV supply step (stretch) | ≤ 0.5 LSB | 0.0060 | 0.052 | 0.0020 | `supply_step` |
+| model against transistors, 17 major-carry codes | ≤ 0.25 LSB | 0.0016 | 0.018 | 0.057 | `model` |
+| model less transistors, half-way crossing of 0 to 255 | ±20 ns | -1.7 ns | -1.2 ns | -1.7 ns | `model` |
 | model DNL, all 256 codes | ≤ 0.5 LSB | 0.0043 | 0.0042 | 0.0042 | `model_ramp` |
 | model INL, all 256 codes | ≤ 1 LSB | 0.0050 | 0.0049 | 0.0049 | `model_ramp` |
 
@@ -69,8 +66,8 @@ given.
 | detailed-route violations | 0 | 0 | `flow` |
 
 The carry ramp does not step backwards: the dump side of every switch pair is held at vref,
-and the largest backward excursion within any one-code step is README_RAMP_BACK LSB. Full-scale steps no
-longer move backwards past 1 LSB at the locked corners (README_SETTLE_BACK LSB at most). The output
+and the largest backward excursion within any one-code step is 0.21 LSB. Full-scale steps no
+longer move backwards past 1 LSB at the locked corners (0.73 LSB at most). The output
 amplifier sinks a copy of the dump current from out, its first stage is a folded cascode with
 cascode compensation, and isum carries 3 pF; that removed the first circuit's glitch in the
 first 3 ns of a step (11.0 LSB). Its pair's tail now sits below the folding sinks, so neither
@@ -80,11 +77,11 @@ step made ring (doc/design.rst, Output amplifier: folded cascode and dump copy;
 doc/failures.rst, Dump side, gives the five attempts). At four of the eleven crossing corners
 of `make crossings` the steps still move back 1.3 to 2.5 LSB, and signoff/pending lists that.
 The same amplifier keeps the superposition residual, the bound that lets 256-code DNL and INL
-be built from 21 measured codes, within README_SUP_FF LSB across 16 mismatch samples at ff_hot,
+be built from 21 measured codes, within 0.0074 LSB across 16 mismatch samples at ff_hot,
 where the first amplifier reached 0.0285 LSB against its 0.02 LSB bound. Its costs are a wider
-zero-scale spread across mismatch than the first amplifier's (README_ZERO_SPREAD) and some 120 uA
-more supply current; the output loop's phase margin is README_PM degrees. The model's
-half-way crossing is within README_MODEL_NS ns of the transistors at every corner.
+zero-scale spread across mismatch than the first amplifier's (3σ 5.8 to 7.4 mV, against 1.8 to 3.8 mV) and some 120 uA
+more supply current; the output loop's phase margin is 73.7 to 82.6 degrees. The model's
+half-way crossing is within 2 ns of the transistors at every corner.
 
 The planted faults are caught: sink_length on the extracted array's own DNL (array_dnl) in
 signoff/idac_array.toml and again on the model's DNL, compensation_branch on the output
@@ -97,16 +94,17 @@ row one row too high) by the gradient row.
 The mismatch rows run 16 samples at tt in CI, on the extracted array and resistor pair, and the
 superposition row 16 samples at tt and 16 at ff_hot. `make mismatch` adds 32 samples at tt with
 another seed and 16 at each extreme corner, of the linearity and superposition benches, on the
-circuit of commit 0fa64c3. Every sample met every row. doc/design.rst gives the 3σ spreads. The zero-scale spread is the thinnest
-margin: one sample of the 32 at tt reads 8.59 mV against the ±10 mV limit.
+circuit of commit 6b919af (81.5 minutes on the 8 cores). Every sample met every row.
+doc/design.rst gives the 3σ spreads. The zero-scale spread is the thinnest margin: one sample
+of the 32 at tt reads 8.49 mV against the ±10 mV limit.
 
 | Row, across mismatch | Limit | tt, CI (16) | tt, seed 7 (32) | ss_cold (16) | ff_hot (16) |
 |---|---|---|---|---|---|
-| DNL | ≤ 0.5 LSB | 0.199 | 0.205 | 0.236 | 0.168 |
-| INL | ≤ 1 LSB | 0.298 | 0.244 | 0.353 | 0.245 |
-| zero scale | ±10 mV | 5.42 mV | 8.59 mV | 6.63 mV | 4.73 mV |
-| gain error | ±3% | -0.67% | 0.83% | -0.83% | 0.60% |
-| superposition residual | ±0.02 LSB | -0.0017 | -0.0018 | 0.00085 | -0.0078 (CI the same) |
+| DNL | ≤ 0.5 LSB | 0.199 | 0.205 | 0.235 | 0.169 |
+| INL | ≤ 1 LSB | 0.298 | 0.248 | 0.354 | 0.246 |
+| zero scale | ±10 mV | 5.24 mV | 8.49 mV | 6.88 mV | -4.64 mV |
+| gain error | ±3% | 0.70% | 0.91% | 0.71% | 0.68% |
+| superposition residual | ±0.02 LSB | -0.0018 | -0.0029 | 0.00083 | -0.0074 (CI -0.0018FF) |
 
 The drawn array has its own configuration, signoff/idac_array.toml: zero DRC errors in Magic's
 full rules and the kit's KLayout deck, an LVS match of 542 transistors and 272 rail resistors,
@@ -177,29 +175,20 @@ installs matplotlib with pip where it runs.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 0fa64c3, with an empty HOME and TERM unset, on this
-machine's 8 cores with nothing else running, took 61.3 minutes (3678 s) and exited 0. The spec
-check of signoff/idac.toml took 54.3 minutes and its three faults 5.9 minutes, and the two
-drawn blocks' configurations took under a minute together. It gave SIGNOFF PASS for
+`.ci/run` on a clean clone of commit 59e41a7, with an empty HOME and TERM unset, on this
+machine's 8 cores with nothing else running, took 66.3 minutes (3976 s) and exited 0. The spec
+check of signoff/idac.toml took 58.7 minutes (3523 s) and its three faults 6.4 minutes, and the
+two drawn blocks' configurations took under a minute together. It gave SIGNOFF PASS for
 signoff/idac.toml, signoff/idac_array.toml and signoff/idac_rpair.toml, with signoff/pending
-empty.
+listing the backward excursion at four crossing corners, which no CI row judges.
 
-The clean-clone CI run of commit 6b3be1a, the same circuit with the backward measure as it
-now stands, gave the same values.csv within a relative 1e-6 in every row but the two backward
-rows (ramp_backward 0.039 to 0.248 LSB, settling_backward 9.7 to 95 LSB), and SIGNOFF OPEN
-for signoff/idac.toml with only settling_backward open, as signoff/pending lists. Its spec
-check took 50.4 minutes (3021 s), and the whole run 56.2 minutes (3370 s), exit 0, with
-SIGNOFF PASS for the two drawn blocks' configurations and every planted fault caught.
-
-That is twice the 30-minute aim and 21.7 minutes more than the CI run of commit 13b7f1d
-(39.6 minutes). The runs of the spec check took 472 minutes against 308. The superposition
-bench, new in this run, adds 32 runs and 82.6 of them (16 mismatch samples at tt and 16 at
-ff_hot). The model bench took 34.0 minutes against 21.1, because tia_step now holds the
-converter, bias, extracted array, rails, dump buffer and resistor pair around the output
-amplifier. The other benches ran the same decks a fifth to a third longer than then (a
-linearity run 7.6 minutes on average against 5.7). Part of that is the machine:
-decoder_cosim, which holds no part of the output amplifier, took 2.9 minutes against 2.1.
-What the new amplifier adds to each run was not separated here. Moving the linearity bench to
+That is more than twice the 30-minute aim, and 10.1 minutes more than the CI run of commit
+6b3be1a (56.2 minutes, the circuit of 0fa64c3). The runs of the spec check took 515.6 minutes
+against 472.1 with the same 171 runs: ramp_full 82.0 against 67.7, ramp 58.9 against 48.4,
+settling 34.1 against 28.7, startup 28.4 against 24.3, model 37.3 against 34.0, and
+decoder_cosim, which holds no part of the output amplifier, 3.5 against 2.9, so part of it is
+the machine. The damping branch and the wider input pair add a few nodes and devices to every
+whole-DAC deck; what each adds to a run was not separated here. Moving the linearity bench to
 operating points of idac_core, which the plan allows once a recorded run shows every figure
 unchanged within 0.001 LSB, is still the change that would bring CI back toward its aim, and
 the superposition rows could then read their codes from the same operating points.
@@ -207,44 +196,44 @@ the superposition rows could then read their codes from the same operating point
 The spec check is set by the total CPU time of its runs, because signoff keeps every core busy
 with one ngspice thread a run. The table is typed by doc/bench_times.py from that run's folders.
 A run is one ngspice or Icarus process (the model and ramp_full commands run several), and its
-minutes are its wall time with every core busy. A linearity run took 6.5 to 10.0 minutes here
-and a superposition run 2.1 to 2.9. linearity is the largest share, and ramp_full and ramp
-hold the longest single runs (17.2 and 16.8 minutes).
+minutes are its wall time with every core busy. A linearity run took up to 9.3 minutes here
+and a superposition run up to 2.7. linearity is the largest share, and ramp_full and ramp
+hold the longest single runs (21.0 and 19.9 minutes).
 
 | Bench | Runs | Minutes of runs | Longest run |
 |---|---|---|---|
-| linearity | 19 | 144.0 | 10.0 |
-| superposition | 32 | 82.6 | 2.9 |
-| ramp_full | 4 | 67.7 | 17.2 |
-| ramp | 3 | 48.4 | 16.8 |
-| model | 15 | 34.0 | 9.6 |
-| settling | 9 | 28.7 | 3.4 |
-| startup | 12 | 24.3 | 2.5 |
-| stability | 9 | 11.0 | 2.1 |
-| supply_step | 3 | 9.9 | 3.4 |
-| model_ramp | 12 | 6.2 | 1.3 |
-| dump_loop | 6 | 4.3 | 1.2 |
-| supply | 3 | 3.2 | 1.1 |
-| decoder_cosim | 3 | 2.9 | 1.1 |
-| dump_dc | 6 | 2.0 | 0.6 |
-| flow | 1 | 1.1 | 1.1 |
+| linearity | 19 | 146.4 | 9.3 |
+| ramp_full | 4 | 82.0 | 21.0 |
+| superposition | 32 | 79.6 | 2.7 |
+| ramp | 3 | 58.9 | 19.9 |
+| model | 15 | 37.3 | 10.2 |
+| settling | 9 | 34.1 | 4.0 |
+| startup | 12 | 28.4 | 2.8 |
+| stability | 9 | 13.5 | 2.7 |
+| supply_step | 3 | 10.5 | 3.6 |
+| model_ramp | 12 | 7.3 | 1.7 |
+| dump_loop | 6 | 4.6 | 1.4 |
+| supply | 3 | 4.2 | 1.5 |
+| decoder_cosim | 3 | 3.5 | 1.3 |
+| dump_dc | 6 | 2.2 | 0.6 |
+| flow | 1 | 1.3 | 1.3 |
 | v2i_startup | 6 | 0.6 | 0.1 |
-| tia_dc | 6 | 0.4 | 0.1 |
-| driver_tran | 3 | 0.3 | 0.3 |
+| driver_tran | 3 | 0.4 | 0.4 |
 | array_dc | 6 | 0.3 | 0.1 |
+| tia_dc | 6 | 0.3 | 0.1 |
 | v2i_dc | 9 | 0.1 | 0.0 |
 | unit_pair | 2 | 0.1 | 0.0 |
 | logic | 1 | 0.0 | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 |
-| all benches | 171 | 472.1 | |
-| fault compensation_branch (stability) | 9 | 11.5 | 2.1 |
-| fault sink_length_model (model_ramp) | 12 | 5.4 | 1.2 |
+| all benches | 171 | 515.6 | |
+| fault compensation_branch (stability) | 9 | 12.2 | 2.6 |
+| fault sink_length_model (model_ramp) | 12 | 6.9 | 1.7 |
 | fault thermometer_edge (logic) | 1 | 0.0 | 0.0 |
-| array_currents, array_gradient and the sink_length fault, signoff/idac_array.toml | 9 | 0.5 | 0.2 |
+| array_currents, array_gradient and the sink_length fault, signoff/idac_array.toml | 9 | 0.6 | 0.1 |
 | rpair_ratio, rpair_gradient and three faults, signoff/idac_rpair.toml | 66 | 0.4 | 0.0 |
 
 ramp_full runs as four segments of 64 codes at once (doc/design.rst, CI run time). The command
-took 8.5 minutes with a few other runs beside it and 17.2 minutes in this CI run, and its
+took 8.5 minutes with a few other runs beside it and 21.0 minutes in this CI run, and its
 `minutes` is 36, as the ramp bench's, to leave room for a machine with fewer cores. The ramp bench keeps its
 5 ns time step, because its backward excursion is read on the simulator's own points, and its
 `minutes` stays 36. The linearity bench holds its codes on a time step of up to 100 ns, which
