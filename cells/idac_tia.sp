@@ -34,7 +34,7 @@ xcpd2 vcasp vcasp cpm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 p
 * mirror still feeds n1 and the cascode still draws from it, and n1 stays near its settled
 * level. With a tail above the sinks both cascodes cut off, n1 was held by nothing, and the
 * end of a full-scale slew fell back by up to 95 LSB (doc/failures.rst, Dump side).
-* Cascodes on both sides of n1 raise the loop's DC gain to 78 to 86 dB, so the summing node
+* Cascodes on both sides of n1 raise the loop's DC gain to 76 to 84 dB, so the summing node
 * moves by some 20 uV from code 0 to 255 where the first circuit's moved by 2.2 mV when fast
 * and hot; that movement's bend was the superposition residual when hot.
 xfa fold_a vbf vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58   $ 6.5x vbf, 37 uA

@@ -249,6 +249,12 @@ Dump side
   0.84 LSB up and 0.25 to 0.70 LSB down on the same runs. These
   runs used scratch copies of the ``tia_step`` decks with the nodes saved, one corner and
   temperature each; the whole DAC's figures are in doc/design.rst.
+- **Systematic offset from the wider mirror.** With the folding branch at 22 uA the mirror
+  carried half as much current again, and the mismatch between its output device's V_SD and
+  the diode's, set by the cascode gate's two replica diodes, moved zero scale by 0.9 to 2.0 mV
+  over the corners at -40 and 125 C (``tia_dc``, 0.5 to 1.4 mV before). Replica diodes of
+  14 um overshot to -2.1 mV at ff_hot, 125 C; 20 um, kept, gives -0.5 to +1.4 mV. Scratch
+  copies of the ``tia_dc`` decks, each corner at -40 and 125 C.
 - **Still backwards at four crossings.** The same measure on scratch copies of the tia_step
   decks of ``make crossings`` read 1.32 to 2.54 LSB at sf, -40 and 125 C, at ff with high
   passives, -40 C, and at ss with low passives, -40 C, where the locked corners read at most
