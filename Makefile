@@ -3,16 +3,18 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout sim mismatch crossings test pytest signoff pending datasheet datasheet-samples clean
+.PHONY: all netlists layout sim mismatch crossings reference compare test pytest signoff pending datasheet datasheet-samples clean
 
 all: netlists decoder layout
 
 include rtl/decoder.mk
 
 # GENERATED NETLISTS
-RAMP_FULL_DECKS := $(foreach index,0 1 2 3,benches/dac/ramp_full_$(index).sp)
-DAC_DECKS := $(RAMP_FULL_DECKS) $(addprefix benches/dac/,ramp.sp linearity.sp superposition.sp model_codes.sp)
-netlists: cells/idac_array.sp cells/idac_rpair.sp $(DAC_DECKS) benches/blocks/unit_pair.sp
+RAMP_FULL_DECKS := $(foreach index,0 1 2 3,benches/dac/ramp_full_$(index).sp benches/dac/ramp_full_5ns_$(index).sp)
+DAC_DECKS := $(RAMP_FULL_DECKS) $(addprefix benches/dac/,ramp.sp ramp_5ns.sp linearity.sp model_codes.sp model_step.sp \
+  linearity_transient.sp superposition_transient.sp model_codes_transient.sp)
+netlists: cells/idac_array.sp cells/idac_rpair.sp $(DAC_DECKS) benches/dac/starting_guesses.sp benches/blocks/starting_guesses.sp \
+  benches/blocks/unit_pair.sp
 
 cells/idac_array.sp: cells/array.py
 	$(PYTHON) cells/array.py --output $@
@@ -20,7 +22,7 @@ cells/idac_array.sp: cells/array.py
 cells/idac_rpair.sp: cells/rpair.py
 	$(PYTHON) cells/rpair.py --output $@
 
-$(DAC_DECKS) benches/blocks/unit_pair.sp &: benches/dac/decks.py cells/array.py
+$(DAC_DECKS) benches/dac/starting_guesses.sp benches/blocks/starting_guesses.sp benches/blocks/unit_pair.sp &: benches/dac/decks.py cells/array.py
 	$(PYTHON) benches/dac/decks.py
 
 # DRAWN BLOCKS
@@ -37,16 +39,28 @@ sim: all
 	$(SIGNOFF) sim signoff/idac.toml linearity --corner tt --samples 0
 
 # MISMATCH
-# CI runs 16 samples at tt. These runs add 32 other samples at tt (seed 7), and 16 at each
-# extreme corner, because the sink stack is tightest when hot and the amplifier inputs when cold.
-# Every corner runs even when one fails, so the failures are recorded too, and the target then
-# fails.
+# CI runs 16 samples at each corner. These runs add 32 other samples (seed 7) at each, because
+# the sink stack is tightest when hot and the amplifier inputs when cold. Every corner runs even
+# when one fails, so the failures are recorded too, and the target then fails.
 mismatch: all
 	@status=0; \
-	$(SIGNOFF) sim signoff/idac.toml linearity superposition --corner tt --samples 32 --seed 7 --out build/mismatch/tt || status=1; \
-	$(SIGNOFF) sim signoff/idac.toml linearity superposition --corner ss_cold --samples 16 --out build/mismatch/ss_cold || status=1; \
-	$(SIGNOFF) sim signoff/idac.toml linearity superposition --corner ff_hot --samples 16 --out build/mismatch/ff_hot || status=1; \
-	exit $$status
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/idac.toml linearity --corner $$corner --samples 32 --seed 7 --out build/mismatch/$$corner || status=1; \
+	done; exit $$status
+
+# EARLIER DECKS
+# The transient decks that the static rows, the model's levels and the settling rows were taken
+# from before, at the locked corners and on the CI samples, outside CI. make compare holds the
+# last recorded CI run against them, row by row, with doc/compare_runs.py.
+REFERENCE_BENCHES := linearity superposition model ramp ramp_full settling settling_fine
+CI_RUN ?= build/signoff/idac
+
+reference: all
+	$(SIGNOFF) sim benches/dac/reference.toml $(REFERENCE_BENCHES) --out build/reference
+
+compare:
+	$(PYTHON) doc/compare_runs.py build/reference/spec/values.csv $(CI_RUN)/spec/values.csv \
+	  --rename settling_backward_fine=settling_backward
 
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of benches/blocks/crossings.toml, outside CI.

@@ -5,7 +5,7 @@ Each simulation runs on one thread, so the minutes of a run are its wall time fr
 times that signoff and the command benches leave: a deck or command run lasts from its command
 file (run.log.cmd or command.log.cmd) to the last write of its log, and a command bench that
 runs decks of its own is the sum of those decks, each from its deck to its log. Faults are
-counted apart, by fault.
+counted apart, by fault, and every further configuration in one line.
 """
 
 import argparse
@@ -48,27 +48,47 @@ def bench_rows(spec):
     return rows
 
 
-def table(run):
-    spec = run / "spec"
-    if not spec.is_dir():
-        raise TimingError(f"{run}: no spec folder")
-    lines = ["| Bench | Runs | Minutes of runs | Longest run |", "|---|---|---|---|"]
-    rows = sorted(bench_rows(spec), key=lambda row: -row[2])
-    for name, runs, total, longest in rows:
-        lines.append(f"| {name} | {runs} | {total:.1f} | {longest:.1f} |")
-    total = sum(row[2] for row in rows)
-    lines.append(f"| all benches | {sum(row[1] for row in rows)} | {total:.1f} | |")
+def fault_rows(run):
+    """A row of each fault of a run: its name with its benches, runs, minutes and longest run."""
+    rows = []
     faults = run / "faults"
     if faults.is_dir():
         for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
             fault_spec = fault / "run" / "spec"
             if not fault_spec.is_dir():
                 continue
-            fault_rows = bench_rows(fault_spec)
-            lines.append(f"| fault {fault.name} ({', '.join(row[0] for row in fault_rows)}) "
-                         f"| {sum(row[1] for row in fault_rows)} "
-                         f"| {sum(row[2] for row in fault_rows):.1f} "
-                         f"| {max(row[3] for row in fault_rows):.1f} |")
+            own = bench_rows(fault_spec)
+            rows.append((f"fault {fault.name} ({', '.join(row[0] for row in own)})",
+                         sum(row[1] for row in own), sum(row[2] for row in own),
+                         max(row[3] for row in own)))
+    return rows
+
+
+def table(runs):
+    """One table of the first run's benches and faults, with each further run (another
+    configuration) in a line of its own, every row's share of the whole and the total."""
+    for run in runs:
+        if not (run / "spec").is_dir():
+            raise TimingError(f"{run}: no spec folder")
+    first = runs[0]
+    benches = sorted(bench_rows(first / "spec"), key=lambda row: -row[2])
+    rows = list(benches)
+    rows.append((f"all benches of {first.name}", sum(row[1] for row in benches),
+                 sum(row[2] for row in benches), None))
+    rows += fault_rows(first)
+    for run in runs[1:]:
+        own = bench_rows(run / "spec") + fault_rows(run)
+        rows.append((f"{run.name}, its benches and faults", sum(row[1] for row in own),
+                     sum(row[2] for row in own), max(row[3] for row in own)))
+    total = sum(row[2] for row in rows if not row[0].startswith("all benches"))
+    if total <= 0:
+        raise TimingError("no run time at all")
+    lines = ["| Bench | Runs | Minutes of runs | Share | Longest run |", "|---|---|---|---|---|"]
+    for name, count, minutes, longest in rows:
+        longest_text = "" if longest is None else f"{longest:.1f}"
+        lines.append(f"| {name} | {count} | {minutes:.1f} | {100 * minutes / total:.1f}% | {longest_text} |")
+    runs_total = sum(row[1] for row in rows if not row[0].startswith("all benches"))
+    lines.append(f"| total | {runs_total} | {total:.1f} | 100% | |")
     return "\n".join(lines) + "\n"
 
 
@@ -76,12 +96,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("run", type=pathlib.Path, nargs="+",
-                        help="folder of a signoff run, for example build/signoff/idac")
+                        help="folder of a signoff run, for example build/signoff/idac, then those "
+                             "of the other configurations")
     arguments = parser.parse_args()
     try:
-        for run in arguments.run:
-            print(f"{run}\n")
-            print(table(run))
+        print(table(arguments.run))
     except (TimingError, OSError) as error:
         sys.exit(f"bench_times: {error}")
 

@@ -4,7 +4,7 @@ Design review findings
 The architecture plan was reviewed before design work by reviewers who had no part in it, and
 a second set of cases was raised later from the plan and the specification. The signed-off DAC
 and the plan for the work beyond the specification were read again in the same way (R12 to
-R29). A finding whose part is not built yet says which piece of work it belongs to. Each finding is
+R29), and so was the DAC of commit b062e73. A finding whose part is not built yet says which piece of work it belongs to. Each finding is
 listed with its failing case, its severity, what was done and the test or run that covers it.
 A test named here as pending stands in signoff/pending until its part is built.
 
@@ -389,14 +389,15 @@ A test named here as pending stands in signoff/pending until its part is built.
        ran 11 minutes in series after the rows.
      - Minor
      - ramp_full runs as four segments of 64 codes in parallel, each starting two codes early
-       from its own settled state. The linearity bench holds its codes on a time step of up to
-       100 ns, with every figure unchanged within 1e-6 LSB. sink_length is caught on the
-       array's own DC row in signoff/idac_array.toml, and sink_length_model on the model's
-       ramp alone. The README keeps a table of every bench's runs and minutes from a CI run's
-       files (doc/bench_times.py).
-     - Row ``ramp_full_overlap`` (0.00036 LSB at tt, against 0.01); the step sizes of the
-       segments against the single deck, within 0.000007 LSB (doc/design.rst, CI run time);
-       the README's table and the measured CI time.
+       from its own settled state, on a step of up to 100 ns. The linearity bench and the
+       model's 17 codes are operating points of idac_core, the superposition rows read the
+       linearity bench, the settling steps are held 3 us and the carry ramp's step is 10 ns,
+       each with its figures unchanged against the earlier decks (doc/design.rst, CI run
+       time). sink_length is caught on the array's own DC row in signoff/idac_array.toml, and
+       sink_length_model on the model's ramp alone. The README keeps a table of every bench's
+       runs, minutes and share from a CI run's files (doc/bench_times.py).
+     - Row ``ramp_full_overlap`` (0.00037 LSB at tt, against 0.01); ``make reference`` and
+       ``make compare``; the README's table and the measured CI time and user CPU time.
    * - R26
      - A first-order supply filter can buy 7 dB at 100 kHz only with a time constant above
        3.2 us, and start-up would then take about 17.5 us against its 10 us limit.
@@ -410,9 +411,12 @@ A test named here as pending stands in signoff/pending until its part is built.
      - Serious
      - benches/dac/superposition.sp (codes 0, 1, 2, 4, 8, 240 and 255) with the row
        ``superposition_mismatch`` across 16 samples at tt and ff_hot. Its nominal figure
-       agrees with the linearity bench's within 6e-6 LSB at ff_hot.
+       agreed with the linearity bench's within 6e-6 LSB at ff_hot. Since the linearity bench
+       takes operating points, the row reads that bench's samples at all three corners, and
+       the superposition bench went; its samples at ff_hot agree with the operating points
+       within 3.1e-6 LSB.
      - That row in the CI run of commit 0fa64c3, on which the glitch's fourth attempt was
-       judged.
+       judged, and now at tt, ss_cold and ff_hot in every CI run.
    * - R28
      - A ramp-down from code 255 in CI would take as long as ramp_full, and an en that resets
        the decoder at once would step out from 1.30 V to 0 V.
@@ -430,3 +434,13 @@ A test named here as pending stands in signoff/pending until its part is built.
        ABC call went through it.
      - tests/test_flow_hang.py; the flow bench's comparison of the wrapper's record with
        Yosys's logs.
+   * - Review of b062e73, 1
+     - The settling bench's 2 ns step and its copy linearized to 1 ns read 0.60 to 0.73 LSB of
+       backward excursion in the full-scale steps, where a copy of the deck on raw 0.5 ns
+       points read 0.70 to 0.82 LSB down, so part of an excursion of 2 to 3 ns was hidden.
+     - Serious
+     - The settling bench reads out on the simulator's own points. Its 2 ns step reads within
+       0.007 LSB of a 0.5 ns step at the three locked corners, and 0.091 LSB high at tt,
+       -40 C (doc/design.rst, CI run time). Each step is held 3 us instead of 4 us.
+     - Row ``settling_backward`` (0.84 LSB at most against 1 LSB); benches/dac/settling_fine.sp
+       in ``make reference``.

@@ -115,6 +115,33 @@ Benches
   than the circuit. The 31 other samples, the CI run's 16 and the corner runs completed. The
   linearity deck keeps its tolerances, because a changed option needs a recorded run with
   every figure unchanged, and the sample stays in the mismatch table as failed.
+- **Operating points by gmin stepping.** The first linearity deck on operating points of
+  idac_core took each of its 21 codes afresh, and every one failed Newton's direct iteration
+  and went through dynamic gmin stepping, about 1,000 iterations (4 to 5 s) a code at tt and
+  true gmin stepping at ss_cold, so a run cost nearly what the transient deck did. A DC sweep
+  from a converged neighbour failed the same way, with itl2 raised to 500 too, and so did
+  rounded starting guesses (0.01 V) on the converter's nets. Newton finds the point in a few
+  iterations from starting guesses within about 0.1 mV of it. The deck now takes the first
+  operating point by gmin stepping, writes 30 of its nets into the parameters of ``.nodeset``
+  lines with ``alterparam``, and resets, so every later code converges directly. A run takes
+  about 30 s, and the figures moved by 3e-6 LSB at most (doc/design.rst, CI run time).
+- **A failed operating point taken from a transient.** ngspice 45 falls back on a transient
+  operating point (optran) when gmin and source stepping fail, and reports it as found, so a
+  deck of operating points could have measured a point that is no DC solution. The decks turn
+  optran off (``optran 1 1 1 0 1u 0``, again after each ``reset``) and set
+  ``strict_errorhandling``, so the run stops with an error. tests/test_linearity.py holds this
+  on a node with no DC path.
+- **Coarse steps read a larger backward excursion.** The settling deck with its step held to
+  2 ns and read on the simulator's own points gave 0.773 LSB at tt, -40 C, where a 0.5 ns step
+  gives 0.682, and a 1 ns step 0.783: the peak that the slew reaches before its dip, about
+  30 ns after the edge, comes out higher on coarse steps. At the three locked corners the 2 ns
+  step is within 0.007 LSB of the 0.5 ns one, so the bench keeps 2 ns, and the one extra
+  temperature point where it reads high is judged more strictly, not less.
+- **Ramp time step against the gap check.** The carry ramp on a step of up to 25 ns read the
+  same figures as on 5 ns (backward 0.0375 against 0.0373 LSB at tt), but its samples are
+  25 ns apart within 200 ns of an edge, so the backward measure, which refuses gaps over
+  10 ns, could not judge it. The ramp bench moves to 10 ns, the largest step the check
+  accepts, once a step of exactly 10 ns is let through its rounding.
 - **Two make targets at once.** ``make crossings`` and ``make datasheet-samples`` both build
   ``all``, whose decoder check writes build/rtl/logic.txt, and run together one truncated the
   other's file, so the crossings target failed its check. Run such targets one after the other.

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Datasheet plots from a recorded sign-off run.
 
-The transistor DNL and INL come from the linearity bench's runs on the extracted array and
-resistor pair (linearity/CORNER/linearity.txt and its mismatch samples), built to 256 codes as the bench's
-own measure builds them. The model's curves come from the model bench's runs
-(model/CORNER/model_ramp.txt), its mismatch spread from a run of that bench with samples, and
-the steps from the settling bench on the extracted blocks (settling/CORNER_temp_T/settling.txt).
+The transistor DNL and INL come from the linearity bench's operating points on the extracted
+array and resistor pair (linearity/CORNER/linearity.txt, and the mismatch samples of one corner),
+built to 256 codes as the bench's own measure builds them. The model's curves come from the
+model bench's runs (model/CORNER/model_ramp.txt), its mismatch spread from a run of that bench
+with samples, and the steps from the settling bench on the extracted blocks
+(settling/CORNER_temp_T/settling.txt).
 Each file's name says where its curves come from.
 """
 
@@ -19,14 +20,14 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.common import MeasureError  # noqa: E402
-from measure.linearity import all_codes, endpoint_errors, measured_voltages  # noqa: E402
+from measure.linearity import all_codes, endpoint_errors, read_samples  # noqa: E402
 from measure.model import read_ramp  # noqa: E402
 
 CORNERS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss_cold, 1.62 V, -40 C",
            "ff_hot": "ff_hot, 1.98 V, 125 C"}
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
 TEMPERATURES = {"tt": 27, "ss_cold": -40, "ff_hot": 125}
-UP_EDGE, DOWN_EDGE = 3.01e-6, 7.01e-6
+UP_EDGE, DOWN_EDGE = 2.01e-6, 5.01e-6  # as in benches/dac/settling.sp
 
 
 def load_matplotlib():
@@ -63,19 +64,19 @@ def sample_ramps(samples):
 def linearity_codes(folder):
     """The 256 codes that the linearity bench built in one run folder."""
     try:
-        return all_codes(measured_voltages(folder / "linearity.txt"))
+        return all_codes(read_samples(folder / "linearity.txt", columns=3))
     except MeasureError as error:
         sys.exit(f"plots: {error}")
 
 
-def transistor_linearity(run):
+def transistor_linearity(run, sample_corner):
     corners = {}
     for corner in CORNERS:
         folder = run / "linearity" / corner
         if not folder.is_dir():
             sys.exit(f"plots: no {folder}")
         corners[corner] = linearity_codes(folder)
-    folders = sorted((run / "linearity").glob("*_sample_*"))
+    folders = sorted((run / "linearity").glob(f"{sample_corner}_sample_*"))
     if not folders:
         sys.exit(f"plots: no mismatch samples of the linearity bench under {run}")
     return corners, [linearity_codes(folder) for folder in folders]
@@ -167,7 +168,7 @@ def main():
     arguments = parser.parse_args()
 
     pyplot = load_matplotlib()
-    corners, samples = transistor_linearity(arguments.run)
+    corners, samples = transistor_linearity(arguments.run, arguments.sample_corner)
     linearity(pyplot, corners, samples, arguments.sample_corner,
               "DNL and endpoint INL, linearity bench on transistors with the extracted blocks,\n"
               f"{arguments.run_name}", arguments.output / "linearity_extracted.png")

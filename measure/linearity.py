@@ -93,10 +93,15 @@ def figures(voltages, vref):
     }
 
 
-def read_samples(path):
-    """Code and output voltage pairs, each code once."""
+def read_samples(path, columns=2):
+    """Code and output voltage pairs, each code once, from the last two of `columns` columns.
+
+    The operating-point decks write them with ngspice's wrdata, which puts the plot's scale in
+    a first column.
+    """
     voltages = {}
-    for code, value in read_columns(path, 2):
+    for row in read_columns(path, columns):
+        code, value = row[-2:]
         if code != int(code) or not 0 <= code < CODES:
             raise MeasureError(f"{path}: {code} is not a code")
         if int(code) in voltages:
@@ -120,13 +125,19 @@ def all_codes(voltages):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--waveform", default="linearity.txt", help="'time volts' lines")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--codes", default="linearity.txt",
+                        help="'scale code volts' lines of the operating-point deck, one a code")
+    source.add_argument("--waveform", help="'time volts' lines of the transient deck")
     parser.add_argument("--vref", default="vref.txt", help="file holding the reference source value in volts")
-    parser.add_argument("--first-us", type=float, default=4.0, help="sample time of code 0")
+    parser.add_argument("--first-us", type=float, default=4.0, help="sample time of code 0 in the waveform")
     parser.add_argument("--period-us", type=float, default=3.0)
     arguments = parser.parse_args()
-    voltages = measured_voltages(in_run_folder(arguments.waveform), arguments.first_us,
-                                 arguments.period_us)
+    if arguments.waveform:
+        voltages = measured_voltages(in_run_folder(arguments.waveform), arguments.first_us,
+                                     arguments.period_us)
+    else:
+        voltages = read_samples(in_run_folder(arguments.codes), columns=3)
     vref = read_value(in_run_folder(arguments.vref))
     print_figures(figures(voltages, vref))
 

@@ -1,7 +1,8 @@
 """The real-number model against the transistors at one corner.
 
 The model's parameters come from block benches (element currents, output amplifier, driver),
-and it is compared with a separate whole-circuit transient at the major-carry codes.
+and it is compared with separate operating points of idac_core at the major-carry codes and a
+whole-circuit transient of the step from 0 to 255.
 """
 
 import argparse
@@ -13,13 +14,18 @@ from measure.array_currents import BINARY, SEGMENTS
 from measure.common import (MeasureError, print_figures, read_columns, read_waveform, run,
                             value_at)
 from measure.icarus import compile_bench, run_bench
-from measure.linearity import endpoint_errors, ideal_lsb, worst
+from measure.linearity import endpoint_errors, ideal_lsb, read_samples, worst
 from measure.spice import command_setting, compose, simulate
 
 ELEMENTS = SEGMENTS + BINARY
 BLOCK_DECKS = ("model_currents", "tia_dc", "tia_step", "driver_tran")
-CODES_DECK = "model_codes"
-# as in benches/dac/decks.py: code j is clocked in at 3j+1.01 us and sampled at 3j+4 us
+# The transistors' levels come from operating points at the codes, and the step from 0 to 255
+# from a transient of its own. The earlier deck, a transient through every code, can still be
+# run in their place.
+TRANSISTOR_DECKS = ("model_codes", "model_step")
+TRANSIENT_DECK = "model_codes_transient"
+# as in benches/dac/decks.py: code j is clocked in at 3j+1.01 us and sampled at 3j+4 us, in the
+# model's run and, for the first two codes, in model_step
 MODEL_CODES = [0, 255] + list(range(16, 241, 16))
 FULL_SCALE_EDGE = 4.01e-6
 MODEL_SOURCES = ("rtl/idac_decoder.sv", "model/idac_model.sv", "benches/logic/model_tb.sv")
@@ -138,13 +144,15 @@ def rising_crossing(times, values, level, after):
     raise MeasureError(f"the waveform never rises through {level:.6g} V after {after:.9g} s")
 
 
-def code_levels(waveform):
+def code_levels(waveform, count=len(MODEL_CODES)):
+    """Levels of the first count codes of MODEL_CODES, sampled before the edge of the next."""
     times, values = waveform
-    return [value_at(times, values, time) for time in sample_times()]
+    return [value_at(times, values, time) for time in sample_times()[:count]]
 
 
 def halfway_time(waveform, levels):
-    """Half-way crossing of the step from code 0 to code 255, from its clock edge."""
+    """Half-way crossing of the step from code 0 to code 255, from its clock edge; levels holds
+    the settled outputs of codes 0 and 255 at least, in the order of MODEL_CODES."""
     times, values = waveform
     level = (levels[MODEL_CODES.index(0)] + levels[MODEL_CODES.index(255)]) / 2
     return rising_crossing(times, values, level, FULL_SCALE_EDGE) - FULL_SCALE_EDGE
@@ -156,18 +164,29 @@ def ramp_figures(ramp):
     return {"dnl_lsb": abs(worst(dnl)), "inl_lsb": abs(worst(inl))}
 
 
-def compare(model, transistors, ramp, vref):
+def transistor_levels(voltages):
+    """The operating points' outputs in the order of MODEL_CODES, every code present."""
+    missing = [code for code in MODEL_CODES if code not in voltages]
+    if missing:
+        raise MeasureError(f"codes not measured: {missing}")
+    return [voltages[code] for code in MODEL_CODES]
+
+
+def compare(model, transistors, step, ramp, vref):
+    """model: the model's waveform through MODEL_CODES; transistors: the transistors' settled
+    levels in that order; step: the transistors' waveform of the step from 0 to 255."""
     lsb = ideal_lsb(vref)
     model_levels = code_levels(model)
-    transistor_levels = code_levels(transistors)
-    errors = [(m - t) / lsb for m, t in zip(model_levels, transistor_levels)]
+    if len(transistors) != len(MODEL_CODES):
+        raise MeasureError(f"{len(transistors)} transistor levels for {len(MODEL_CODES)} codes")
+    errors = [(m - t) / lsb for m, t in zip(model_levels, transistors)]
     largest = max(range(len(errors)), key=lambda index: abs(errors[index]))
     return {
         "error_lsb": abs(errors[largest]),
         "error_signed_lsb": errors[largest],
         "error_code": MODEL_CODES[largest],
         "halfway_ns": (halfway_time(model, model_levels)
-                       - halfway_time(transistors, transistor_levels)) * 1e9,
+                       - halfway_time(step, code_levels(step, 2))) * 1e9,
         **ramp_figures(ramp),
     }
 
@@ -177,14 +196,17 @@ def main():
     parser.add_argument("--vref", type=float, default=0.6, help="reference source value, V")
     parser.add_argument("--ramp-only", action="store_true",
                         help="the model's 256 codes alone, without the whole-circuit transient")
+    parser.add_argument("--transient", action="store_true",
+                        help="the transistors' levels from the earlier transient through every code")
     arguments = parser.parse_args()
+    transistor_decks = (TRANSIENT_DECK,) if arguments.transient else TRANSISTOR_DECKS
 
     folder, header, netlist, root = command_setting("SIGNOFF_CORNER")
 
     # BLOCK BENCHES
     printed = {}
-    for name in BLOCK_DECKS + (() if arguments.ramp_only else (CODES_DECK,)):
-        level = "dac" if name == CODES_DECK else "blocks"
+    for name in BLOCK_DECKS + (() if arguments.ramp_only else transistor_decks):
+        level = "dac" if name in transistor_decks else "blocks"
         deck = pathlib.Path(root, "benches", level, f"{name}.sp").read_text()
         printed[name] = simulate(folder, name, compose(deck, header, netlist, root))
 
@@ -199,9 +221,14 @@ def main():
     ramp = read_ramp(folder / "model_ramp.txt")
     if arguments.ramp_only:
         result = ramp_figures(ramp)
+    elif arguments.transient:
+        transistors = read_waveform(str(folder / "model_codes.txt"))
+        result = compare(read_waveform(str(folder / "model_wave.txt")), code_levels(transistors),
+                         transistors, ramp, arguments.vref)
     else:
-        result = compare(read_waveform(str(folder / "model_wave.txt")),
-                         read_waveform(str(folder / "model_codes.txt")), ramp, arguments.vref)
+        levels = transistor_levels(read_samples(str(folder / "model_codes.txt"), columns=3))
+        result = compare(read_waveform(str(folder / "model_wave.txt")), levels,
+                         read_waveform(str(folder / "model_step.txt")), ramp, arguments.vref)
     result["r_t_kohm"] = values["r_t_ohm"] / 1e3
     result["t_d_ns"] = values["t_d_ns"]
     result["slew_vus"] = values["slew_v_per_us"]

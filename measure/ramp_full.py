@@ -8,8 +8,7 @@ import re
 import time
 
 from measure import ramp
-from measure.common import (MeasureError, pick_samples, print_figures, read_columns, read_waveform,
-                            run)
+from measure.common import MeasureError, pick_samples, print_figures, read_columns, run
 from measure.linearity import ideal_lsb
 from measure.spice import command_setting, compose, simulate
 
@@ -19,7 +18,6 @@ SEGMENT_CODES = 64
 LEAD = 2
 HOLD_US = 6
 FIRST_HOLD_US = 2
-EDGE_LEAD_US = 0.99  # clock edge of a code before its sample
 
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 KLU = "Using KLU as Direct Linear Solver"
@@ -46,21 +44,13 @@ def judged_from(index):
 
 # ONE SEGMENT
 
-def read_segment(folder, index, vref):
-    """Samples of a segment's codes, and the backward excursion of the steps that it judges."""
-    codes = segment_codes(index)[0]
+def read_segment(folder, index):
+    """Samples of a segment's codes, each sampled 10 ns before the next code's edge."""
     times = sample_times(index)
     samples = pick_samples(read_columns(str(folder / "ramp.txt"), 2), times)
     if not all(math.isfinite(value) for value in samples):
         raise MeasureError(f"{folder}/ramp.txt: a sample that is not a number")
-    raw_times, raw_values = read_waveform(str(folder / "ramp_raw.txt"))
-    if not all(math.isfinite(value) for value in raw_values):
-        raise MeasureError(f"{folder}/ramp_raw.txt: a value that is not a number")
-    start = judged_from(index) - 1
-    edges = [sample - EDGE_LEAD_US * 1e-6 for sample in times]
-    backward = ramp.backward_lsb(raw_times, raw_values, vref, codes[start:], edges[start:],
-                                 times[start:])
-    return samples, backward
+    return samples
 
 
 # STITCHING
@@ -69,7 +59,7 @@ def read_segment(folder, index, vref):
 # from the judged steps, starting at the first segment's code 0, and never from the levels.
 
 def stitch(segments, vref):
-    """Figures of codes 0 to 255 from (samples, backward_lsb) of every segment, in order.
+    """Figures of codes 0 to 255 from the samples of every segment, in order.
 
     Returns the figures and the step into each code, in volts.
     """
@@ -78,7 +68,7 @@ def stitch(segments, vref):
     lsb = ideal_lsb(vref)
     steps = {}
     overlaps = []
-    for index, (samples, _) in enumerate(segments):
+    for index, samples in enumerate(segments):
         codes = segment_codes(index)[0]
         if len(samples) != len(codes):
             raise MeasureError(f"segment {index}: {len(samples)} samples for {len(codes)} codes")
@@ -98,11 +88,10 @@ def stitch(segments, vref):
     if not overlaps:
         raise MeasureError("no overlap step")
 
-    levels = [segments[0][0][0]]
+    levels = [segments[0][0]]
     for code in range(1, 256):
         levels.append(levels[-1] + steps[code])
     result = ramp.figures(levels, vref, list(range(256)))
-    result["backward_lsb"] = max(backward for _, backward in segments)
     result["overlap_lsb"] = max(overlaps)
     return result, steps
 
@@ -149,6 +138,8 @@ def write_steps(path, steps, vref):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vref", type=float, required=True, help="reference source value, V")
+    parser.add_argument("--decks", default="benches/dac/ramp_full_{index}.sp",
+                        help="the segments' decks, {index} standing for the segment")
     arguments = parser.parse_args()
 
     folder, header, netlist, root = command_setting()
@@ -156,7 +147,7 @@ def main():
 
     # SEGMENTS IN PARALLEL
     folders = [folder / f"segment{index}" for index in range(SEGMENTS)]
-    decks = [compose(pathlib.Path(root, "benches", "dac", f"ramp_full_{index}.sp").read_text(),
+    decks = [compose(pathlib.Path(root, arguments.decks.format(index=index)).read_text(),
                      header, netlist, root) for index in range(SEGMENTS)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=SEGMENTS) as pool:
         futures = [pool.submit(simulate_segment, folders[index], decks[index])
@@ -175,7 +166,7 @@ def main():
               f"ngspice analysis {analysis:.1f} s, wall {futures[index].result():.1f} s")
 
     # FIGURES
-    segments = [read_segment(folders[index], index, arguments.vref) for index in range(SEGMENTS)]
+    segments = [read_segment(folders[index], index) for index in range(SEGMENTS)]
     result, steps = stitch(segments, arguments.vref)
     write_steps(folder / "steps.txt", steps, arguments.vref)
     print_figures(result)

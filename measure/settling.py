@@ -72,7 +72,8 @@ def backward(times, values, edge, end, direction):
     points = [edge] + [times[index] for index in inside] + [end]
     if any(later < earlier for earlier, later in zip(points, points[1:])):
         raise MeasureError("sample times do not rise")
-    if max(later - earlier for earlier, later in zip(points, points[1:])) > MAX_GAP:
+    # a simulator step of exactly MAX_GAP lands a rounding error past it
+    if max(later - earlier for earlier, later in zip(points, points[1:])) > MAX_GAP * (1 + 1e-9):
         raise MeasureError(f"samples more than {MAX_GAP * 1e9:g} ns apart between {edge:g} and {end:g} s")
     # in the step's own sense, so that a move against it is always a fall
     reached = direction * start

@@ -1,11 +1,12 @@
-"""Superposition residual of the DAC from its own short bench (codes 0, 1, 2, 4, 8, 240, 255)."""
+"""Superposition residual of the DAC from the earlier transient deck of codes 0, 1, 2, 4, 8, 240
+and 255, which make reference runs."""
 
 import argparse
 
 from measure.common import in_run_folder, pick_samples, print_figures, read_columns, run
 from measure.linearity import SUPERPOSITION_CODES, superposition_residual
 
-# Sample times of the codes in benches/dac/superposition.sp, 10 ns before the next edge.
+# Sample times of the codes in benches/dac/superposition_transient.sp, 10 ns before the next edge.
 SAMPLE_US = (4, 7, 10, 13, 16, 25, 28)
 
 

@@ -27,6 +27,11 @@ def step_waveform(offset=0.0, delay=0.0):
     return times, values
 
 
+def levels(waveform):
+    """Settled levels of a waveform at the codes, as the operating points give them."""
+    return model.code_levels(waveform)
+
+
 def ideal_ramp():
     return [0.6 + code * LSB for code in range(256)]
 
@@ -34,7 +39,8 @@ def ideal_ramp():
 # COMPARISON
 
 def test_equal_waveforms_agree():
-    result = model.compare(step_waveform(), step_waveform(), ideal_ramp(), 0.6)
+    result = model.compare(step_waveform(), levels(step_waveform()), step_waveform(), ideal_ramp(),
+                           0.6)
     assert result["error_lsb"] == pytest.approx(0, abs=1e-9)
     assert result["halfway_ns"] == pytest.approx(0, abs=1e-6)
     assert result["dnl_lsb"] == pytest.approx(0, abs=1e-9)
@@ -42,8 +48,8 @@ def test_equal_waveforms_agree():
 
 
 def test_offset_and_delay_are_read_back():
-    result = model.compare(step_waveform(offset=0.3 * LSB, delay=7e-9), step_waveform(),
-                           ideal_ramp(), 0.6)
+    result = model.compare(step_waveform(offset=0.3 * LSB, delay=7e-9), levels(step_waveform()),
+                           step_waveform(), ideal_ramp(), 0.6)
     assert result["error_signed_lsb"] == pytest.approx(0.3, rel=1e-6)
     assert result["halfway_ns"] == pytest.approx(7.0, rel=1e-6)
 
@@ -54,7 +60,7 @@ def test_one_code_off_is_the_worst():
     values = [value + 0.4 * LSB if 28e-6 < time < 31.021e-6 else value
               for time, value in zip(times, values)]
     changed = (times, values)
-    result = model.compare(changed, step_waveform(), ideal_ramp(), 0.6)
+    result = model.compare(changed, levels(step_waveform()), step_waveform(), ideal_ramp(), 0.6)
     assert result["error_code"] == 128
     assert result["error_lsb"] == pytest.approx(0.4, rel=1e-6)
 
@@ -62,7 +68,7 @@ def test_one_code_off_is_the_worst():
 def test_long_code_gives_known_dnl():
     ramp = ideal_ramp()
     ramp = [value + (0.6 * LSB if code >= 128 else 0.0) for code, value in enumerate(ramp)]
-    result = model.compare(step_waveform(), step_waveform(), ramp, 0.6)
+    result = model.compare(step_waveform(), levels(step_waveform()), step_waveform(), ramp, 0.6)
     lsb = (255 + 0.6) / 255
     assert result["dnl_lsb"] == pytest.approx(1.6 / lsb - 1, rel=1e-9)
 
@@ -70,7 +76,27 @@ def test_long_code_gives_known_dnl():
 def test_waveform_without_the_step_fails():
     flat = ([0.0, 60e-6], [0.6, 0.6])
     with pytest.raises(MeasureError):
-        model.compare(flat, step_waveform(), ideal_ramp(), 0.6)
+        model.compare(flat, levels(step_waveform()), step_waveform(), ideal_ramp(), 0.6)
+    with pytest.raises(MeasureError):
+        model.compare(step_waveform(), levels(step_waveform()), flat, ideal_ramp(), 0.6)
+
+
+def test_transistor_step_delay_is_read_back():
+    result = model.compare(step_waveform(), levels(step_waveform()), step_waveform(delay=-4e-9),
+                           ideal_ramp(), 0.6)
+    assert result["halfway_ns"] == pytest.approx(4.0, rel=1e-6)
+    assert result["error_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_transistor_levels_need_every_code():
+    voltages = {code: 0.6 + code * LSB for code in model.MODEL_CODES}
+    assert model.transistor_levels(voltages)[1] == pytest.approx(0.6 + 255 * LSB)
+    del voltages[128]
+    with pytest.raises(MeasureError, match="128"):
+        model.transistor_levels(voltages)
+    with pytest.raises(MeasureError):
+        model.compare(step_waveform(), levels(step_waveform())[:-1], step_waveform(),
+                      ideal_ramp(), 0.6)
 
 
 # PARAMETERS
@@ -164,3 +190,4 @@ def test_codes_match_the_transistor_deck():
     spec.loader.exec_module(decks)
     assert decks.MODEL_CODES == model.MODEL_CODES
     assert (ROOT / "benches" / "dac" / "model_codes.sp").read_text() == decks.model_codes()
+    assert (ROOT / "benches" / "dac" / "model_step.sp").read_text() == decks.model_step()

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure import ramp
+from measure import ramp, settling
 from measure.common import MeasureError
 from measure.linearity import ideal_lsb
 
@@ -135,3 +135,16 @@ def test_edges_for_another_ramp_fail():
     times, values, edges, ends = stepped(codes, {})
     with pytest.raises(MeasureError):
         ramp.backward_lsb(times, values, VREF, codes + [121], edges, ends)
+
+
+def test_ten_nanosecond_steps_pass_and_longer_ones_fail():
+    # a waveform sampled every 10 ns as a simulator's time points sum to it, with rounding
+    edge, end = 3.01e-6, 4e-6
+    times = [edge]
+    while times[-1] < end:
+        times.append(times[-1] + 1e-8)
+    values = [VREF] * len(times)
+    assert settling.backward(times, values, edge, times[-1], 1) == 0.0
+    stretched = [edge + (time - edge) * 1.01 for time in times]
+    with pytest.raises(MeasureError):
+        settling.backward(stretched, values, edge, stretched[-1], 1)

@@ -14,9 +14,8 @@ VREF = 0.6
 LSB = ideal_lsb(VREF)
 
 
-def ideal_segments(step_lsb=lambda code: 1.0, offsets=(0.0, 0.0, 0.0, 0.0), backward=(0.0,) * 4,
-                   overlap_error={}):
-    """(samples, backward_lsb) of the four segments. step_lsb(code) is the step into code, and
+def ideal_segments(step_lsb=lambda code: 1.0, offsets=(0.0, 0.0, 0.0, 0.0), overlap_error={}):
+    """Samples of the four segments. step_lsb(code) is the step into code, and
     overlap_error[segment] is added to that segment's own run of its overlap step, in LSB."""
     levels = [VREF]
     for code in range(1, 256):
@@ -28,7 +27,7 @@ def ideal_segments(step_lsb=lambda code: 1.0, offsets=(0.0, 0.0, 0.0, 0.0), back
         if index in overlap_error:
             for position in range(1, len(samples)):
                 samples[position] += overlap_error[index] * LSB
-        segments.append((samples, backward[index]))
+        segments.append(samples)
     return segments
 
 
@@ -63,7 +62,10 @@ def test_decks_keep_the_same_plan():
         deck = (ROOT / "benches" / "dac" / f"ramp_full_{index}.sp").read_text()
         assert deck == decks.ramp_full(index)
         stop = ramp_full.sample_times(index)[-1] * 1e6 + 0.05
-        assert f"tran 1u {stop:g}u 0 5n" in deck
+        assert f"tran 1u {stop:g}u 0 100n" in deck
+        reference = (ROOT / "benches" / "dac" / f"ramp_full_5ns_{index}.sp").read_text()
+        assert reference == decks.ramp_full(index, "5n")
+        assert f"tran 1u {stop:g}u 0 5n" in reference
 
 
 # STITCHING
@@ -73,7 +75,6 @@ def test_ideal_steps_give_one_lsb_and_no_dnl():
     assert result["min_step_lsb"] == pytest.approx(1.0)
     assert result["max_step_lsb"] == pytest.approx(1.0)
     assert result["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
-    assert result["backward_lsb"] == 0.0
     assert result["overlap_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert sorted(steps) == list(range(1, 256))
 
@@ -125,12 +126,6 @@ def test_dnl_picks_the_largest_magnitude_in_both_orders(first, second):
     assert result["dnl_lsb"] == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("backward", [(0.1, 0.4, 0.0, 0.2), (0.2, 0.0, 0.4, 0.1)])
-def test_backward_is_the_largest_of_the_segments(backward):
-    result = ramp_full.stitch(ideal_segments(backward=backward), VREF)[0]
-    assert result["backward_lsb"] == pytest.approx(0.4)
-
-
 @pytest.mark.parametrize("errors", [{1: 0.004, 2: 0.03}, {1: -0.03, 3: 0.004}])
 def test_overlap_disagreement_is_reported_and_not_judged(errors):
     result = ramp_full.stitch(ideal_segments(overlap_error=errors), VREF)[0]
@@ -141,7 +136,7 @@ def test_overlap_disagreement_is_reported_and_not_judged(errors):
 
 def test_judged_step_of_a_later_segment_is_not_taken_from_the_previous_one():
     segments = ideal_segments()
-    samples = segments[1][0]
+    samples = segments[1]
     for position in range(2, len(samples)):
         samples[position] += 0.4 * LSB
     result = ramp_full.stitch(segments, VREF)[0]
@@ -156,7 +151,7 @@ def test_missing_segment_fails():
 
 def test_short_segment_fails():
     segments = ideal_segments()
-    segments[2] = (segments[2][0][:-1], 0.0)
+    segments[2] = segments[2][:-1]
     with pytest.raises(MeasureError):
         ramp_full.stitch(segments, VREF)
 
@@ -168,9 +163,8 @@ def test_frozen_ramp_cannot_give_dnl():
 
 # SEGMENT FILES
 
-def write_segment(folder, index, glitch_lsb=0.0):
-    """ramp.txt and ramp_raw.txt of an ideal segment, with a backward glitch of glitch_lsb in
-    the segment's last step."""
+def write_segment(folder, index):
+    """ramp.txt of an ideal segment, on the 1 us grid of the deck's linearized copy."""
     codes = ramp_full.segment_codes(index)[0]
     samples = ramp_full.sample_times(index)
     stop = samples[-1] + 0.05e-6
@@ -179,51 +173,39 @@ def write_segment(folder, index, glitch_lsb=0.0):
     def level(time):
         code = codes[0]
         for position, sample in enumerate(samples):
-            if time > sample - ramp_full.EDGE_LEAD_US * 1e-6 + 1e-9:
+            if time > sample - 0.99e-6 + 1e-9:
                 code = codes[position]
         return VREF + code * LSB
 
-    last_edge = samples[-1] - ramp_full.EDGE_LEAD_US * 1e-6
-    raw = []
-    for step in range(int(round(stop / 5e-9)) + 1):
-        time = step * 5e-9
-        value = level(time)
-        if last_edge < time < last_edge + 20e-9:
-            value = VREF + codes[-2] * LSB - glitch_lsb * LSB
-        raw.append(f"{time:.9e} {value:.12e}\n")
-    (folder / "ramp_raw.txt").write_text("".join(raw))
     grid = [f"{step * 1e-6:.9e} {level(step * 1e-6 + 1e-12):.12e}\n"
             for step in range(int(stop * 1e6) + 1)]
     (folder / "ramp.txt").write_text("".join(grid))
 
 
 def test_ideal_segment_files_are_read(tmp_path):
-    write_segment(tmp_path, 2, glitch_lsb=0.3)
-    samples, backward = ramp_full.read_segment(tmp_path, 2, VREF)
+    write_segment(tmp_path, 2)
+    samples = ramp_full.read_segment(tmp_path, 2)
     codes = ramp_full.segment_codes(2)[0]
     assert samples == pytest.approx([VREF + code * LSB for code in codes])
-    assert backward == pytest.approx(0.3)
 
 
-@pytest.mark.parametrize("name", ["ramp.txt", "ramp_raw.txt"])
-def test_missing_segment_file_fails(tmp_path, name):
+def test_missing_segment_file_fails(tmp_path):
     write_segment(tmp_path, 1)
-    (tmp_path / name).unlink()
+    (tmp_path / "ramp.txt").unlink()
     with pytest.raises(MeasureError):
-        ramp_full.read_segment(tmp_path, 1, VREF)
+        ramp_full.read_segment(tmp_path, 1)
 
 
-@pytest.mark.parametrize("name", ["ramp.txt", "ramp_raw.txt"])
-def test_garbled_segment_file_fails(tmp_path, name):
+def test_garbled_segment_file_fails(tmp_path):
     write_segment(tmp_path, 1)
-    lines = (tmp_path / name).read_text().splitlines(True)
+    lines = (tmp_path / "ramp.txt").read_text().splitlines(True)
     middle = len(lines) // 2
     time = lines[middle].split()[0]
     for garbled in (f"{time} nan\n", f"{time} 0.9 0.9\n", f"{time} 0,9\n"):
         lines[middle] = garbled
-        (tmp_path / name).write_text("".join(lines))
+        (tmp_path / "ramp.txt").write_text("".join(lines))
         with pytest.raises(MeasureError):
-            ramp_full.read_segment(tmp_path, 1, VREF)
+            ramp_full.read_segment(tmp_path, 1)
 
 
 def test_segment_cut_short_fails(tmp_path):
@@ -231,7 +213,7 @@ def test_segment_cut_short_fails(tmp_path):
     lines = (tmp_path / "ramp.txt").read_text().splitlines(True)
     (tmp_path / "ramp.txt").write_text("".join(lines[:-3]))
     with pytest.raises(MeasureError):
-        ramp_full.read_segment(tmp_path, 3, VREF)
+        ramp_full.read_segment(tmp_path, 3)
 
 
 # LOGS

@@ -201,3 +201,12 @@ def test_step_back_must_undo_the_first_step():
     frozen = rising + [rising[-1]] * 4000
     with pytest.raises(MeasureError):
         check_return(times_both, frozen, 1e-6, 3.99e-6, 4e-6)
+
+
+def test_fine_settling_deck_differs_only_in_its_time_step():
+    root = pathlib.Path(__file__).resolve().parent.parent / "benches" / "dac"
+    deck = (root / "settling.sp").read_text().splitlines()
+    fine = (root / "settling_fine.sp").read_text().splitlines()
+    assert len(deck) == len(fine)
+    changed = [(ours, theirs) for ours, theirs in zip(deck[1:], fine[1:]) if ours != theirs]
+    assert changed == [("tran 1n 8.01u 0 2n", "tran 1n 8.01u 0 0.5n")]

@@ -37,7 +37,8 @@ def test_plan_matches_the_deck():
     samples = tuple(4 + 3 * (start + hold - 1)
                     for start, hold in zip(starts, module.SUPERPOSITION_HOLDS))
     assert samples == superposition.SAMPLE_US
-    assert (ROOT / "benches" / "dac" / "superposition.sp").read_text() == module.superposition()
+    assert ((ROOT / "benches" / "dac" / "superposition_transient.sp").read_text()
+            == module.superposition_transient())
 
 
 def test_same_residual_as_the_linearity_bench():

@@ -25,6 +25,9 @@ xtia vdd vtia vref isum out itail fb copy idac_tia
 xrpair rtop vblocks fb isum vsub idac_rpair
 cload out 0 2p
 
+* STARTING GUESSES
+.include $ROOT/benches/blocks/starting_guesses.sp
+
 * ELEMENT DRAINS
 * 10 mV is the V_DS of a closed switch at its element's full current
 vseg0 seg0 0 {vref-0.01}
@@ -56,6 +59,23 @@ bdump dump 0 i=(v(full)-1)*(i(vseg0)+i(vseg1)+i(vseg2)+i(vseg3)+i(vseg4)+i(vseg5
 + +i(vseg8)+i(vseg9)+i(vseg10)+i(vseg11)+i(vseg12)+i(vseg13)+i(vseg14)+i(vbin0)+i(vbin1)+i(vbin2)+i(vbin3))
 
 .control
+* STARTING GUESSES
+* The first operating point, by gmin stepping, gives the starting guesses from which every
+* point of the sweep converges in a few iterations. A failed one ends the run.
+set strict_errorhandling
+optran 1 1 1 0 1u 0
+op
+foreach net rtop fb isum dump iref ref vbn ibias vcn itail copy
+  let start = v($net)
+  alterparam start_$net = $&start
+end
+foreach net fb fold_n fold_p load_gate su_node vbn vcn drive mirror_gate mirror_in mirror_mid iref_mid ibias_mid load_n load_p su_mid tail vcp vcpo
+  let start = v(xv2i.$net)
+  alterparam start_xv2i_$net = $&start
+end
+reset
+optran 1 1 1 0 1u 0
+
 * one row for each share of full scale, v(out) first and then the 19 held currents
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Types out the regular benches: the four ramp_full segments, ramp.sp, linearity.sp,
-superposition.sp and model_codes.sp here, and unit_pair.sp among the block benches."""
+"""Types out the regular benches: the four ramp_full segments, ramp.sp, the operating-point decks
+linearity.sp and model_codes.sp, model_step.sp, the earlier transient decks linearity_transient.sp,
+superposition_transient.sp and model_codes_transient.sp here, and unit_pair.sp among the block
+benches."""
 
 import importlib.util
 import pathlib
@@ -114,7 +116,7 @@ def ramp_segment(index):
     return list(range(first - RAMP_LEAD, first + RAMP_SEGMENT_CODES)), RAMP_HOLD_US
 
 
-def ramp_full(index):
+def ramp_full(index, time_step="100n"):
     codes, hold = ramp_segment(index)
     step = f"{codes[0]}+j" if codes[0] else "j"
     if index == 0:
@@ -126,16 +128,15 @@ def ramp_full(index):
 * be gone well within 0.01 LSB before the step to code {codes[1]}, so it is held {hold} us. That step is
 * also simulated by ramp_full_{index - 1}, and only the steps from code {codes[RAMP_LEAD]} on are judged here.
 """
-    return f"""ramp_full_{index}: whole DAC, {title}
+    return f"""ramp_full_{index}: whole DAC, {title}, time step up to {time_step}s
 {GENERATED}{SOURCES.format(options='reltol=1e-4')}{free_clock()}{code_sources(stepped_codes(codes, hold - 0.5, 1))}{DUT}
 {start}* Code {step} is applied at {hold - 0.5:g}+j us, clocked in at {hold + 0.01:g}+j us and sampled at {hold + 1:g}+j us,
-* 10 ns before the next edge. ramp_raw.txt keeps the simulator's own steps, because
-* the 1 us grid cannot see an excursion that lasts 20 ns.
+* 10 ns before the next edge. Only the settled samples are judged, so the time step may grow
+* while a code is held, and the simulator takes its own short steps at each edge.
 .control
 save v(out)
-tran 1u {hold + len(codes) + 0.05:g}u 0 5n
+tran 1u {hold + len(codes) + 0.05:g}u 0 {time_step}
 rusage time
-wrdata ramp_raw.txt v(out)
 linearize v(out)
 wrdata ramp.txt v(out)
 .endc
@@ -143,16 +144,16 @@ wrdata ramp.txt v(out)
 """
 
 
-def ramp():
+def ramp(time_step="10n"):
     codes = list(range(112, 145)) + list(range(143, 111, -1))
-    return f"""ramp: whole DAC, codes 112 to 144 and back at 1 MHz
+    return f"""ramp: whole DAC, codes 112 to 144 and back at 1 MHz, time step up to {time_step}s
 {GENERATED}{SOURCES.format(options='reltol=1e-4')}{free_clock()}{code_sources(stepped_codes(codes, 1.5, 1))}{DUT}
 * Code j of the ramp is clocked in at j+2.01 us and sampled at j+3 us. ramp_raw.txt
 * keeps the simulator's own steps, because the 1 us grid cannot see an excursion that
-* lasts 20 ns.
+* lasts 20 ns, and the backward measure refuses steps over 10 ns.
 .control
 save v(out)
-tran 1u 67.05u 0 5n
+tran 1u 67.05u 0 {time_step}
 wrdata ramp_raw.txt v(out)
 linearize v(out)
 wrdata ramp.txt v(out)
@@ -162,13 +163,147 @@ wrdata ramp.txt v(out)
 
 
 LINEARITY_CODES = [0, 1, 2, 4, 8] + list(range(16, 241, 16)) + [255]
+STATIC_OPTIONS = "reltol=1e-5 vntol=1e-7 abstol=1e-13"
+
+# OPERATING POINTS OF IDAC_CORE
+# The static rows need only settled outputs, so these decks hold the driver inputs at each code
+# with DC sources, clock high and reset released (every latch open), and take one operating
+# point a code. A run keeps its mismatch across alter, so every code of a sample is measured on
+# the same draw.
+
+CORE_SOURCES = """\
+.include $ROOT/cells/idac.sp
+.option {options}
+
+* SUPPLY AND REFERENCE
+vsupply vsupply 0 {{vdd}}
+rsupply vsupply vdd 1
+vreference vreference_source 0 {{vref}}
+rreference vreference_source vref 100
+
+* CLOCK AND RESET
+* held high, so every latch is open and follows its input
+vclock clock_source 0 {{vdd}}
+rclock clock_source clk 50
+vreset reset_source 0 {{vdd}}
+rreset reset_source rst_n 50
+"""
+
+ELEMENT_INPUTS = [f"therm{k}" for k in range(15)] + [f"bin{k}" for k in range(4)]
+
+# ngspice falls back on a transient operating point when gmin and source stepping fail, so that
+# fallback is turned off (optran with a zero step) and a failed operating point ends the run.
+OPERATING_POINT_CONTROL = ["set strict_errorhandling", "optran 1 1 1 0 1u 0"]
+
+
+# STARTING GUESSES
+# Nets of idac_core and of its converter, with values near tt, those that hang from the supply
+# written against it. Newton alone does not find idac_core's operating point from a rough start,
+# so the first operating point of a run takes gmin stepping. Its nets then replace these values
+# through alterparam and a reset, and every later operating point of the run, the ones that an
+# ac analysis takes too, converges in a few iterations.
+CORE_GUESSES = {
+    "rtop": "{vref}", "fb": "{vref}", "isum": "{vref}", "dump": "{vref}",
+    "iref": "0.75", "ref": "0.75", "vbn": "0.75", "ibias": "0.95", "vcn": "0.95",
+    "itail": "{vdd-0.58}", "copy": "{vdd-0.66}",
+}
+CONVERTER_GUESSES = {
+    "fb": "{vref}", "fold_n": "0.32", "fold_p": "0.32", "load_gate": "0.72", "su_node": "0.02",
+    "vbn": "0.79", "vcn": "0.97", "drive": "{vdd-0.66}", "mirror_gate": "{vdd-0.66}",
+    "mirror_in": "{vdd-0.68}", "mirror_mid": "{vdd-0.26}", "iref_mid": "{vdd-0.27}",
+    "ibias_mid": "{vdd-0.26}", "load_n": "{vdd-0.23}", "load_p": "{vdd-0.24}",
+    "su_mid": "{vdd-0.21}", "tail": "{vdd-0.70}", "vcp": "{vdd-0.70}", "vcpo": "{vdd-0.75}",
+}
+
+
+def starting_guesses(prefix="xdut."):
+    """The starting guesses of the nets of an idac_core instance named by prefix, or of the
+    blocks at the top of a block bench with no prefix."""
+    lines = [GENERATED.rstrip()]
+    for net, value in CORE_GUESSES.items():
+        lines.append(f".param start_{net}={value}")
+    for net, value in CONVERTER_GUESSES.items():
+        lines.append(f".param start_xv2i_{net}={value}")
+    for net in CORE_GUESSES:
+        lines.append(f".nodeset v({prefix}{net})={{start_{net}}}")
+    for net in CONVERTER_GUESSES:
+        lines.append(f".nodeset v({prefix}xv2i.{net})={{start_xv2i_{net}}}")
+    return "\n".join(lines) + "\n"
+
+
+def starting_guess_control(prefix="xdut."):
+    """Control lines that take the first operating point and make its nets the starting guesses.
+
+    A reset brings back ngspice's fallback to a transient operating point, so it is turned off
+    again after it.
+    """
+    return ["op",
+            f"foreach net {' '.join(CORE_GUESSES)}",
+            f"  let start = v({prefix}$net)",
+            "  alterparam start_$net = $&start",
+            "end",
+            f"foreach net {' '.join(CONVERTER_GUESSES)}",
+            f"  let start = v({prefix}xv2i.$net)",
+            "  alterparam start_xv2i_$net = $&start",
+            "end",
+            "reset",
+            OPERATING_POINT_CONTROL[1]]
+
+
+def element_levels(code):
+    """Driver inputs of a code: segment k is on above 16(k+1) - 1, the binary bits as coded."""
+    levels = {f"therm{k}": int(code >> 4 > k) for k in range(15)}
+    levels.update({f"bin{k}": code >> k & 1 for k in range(4)})
+    return levels
+
+
+def operating_points(name, title, codes, options):
+    lines = [f"{name}: {title}", GENERATED.rstrip(), CORE_SOURCES.format(options=options),
+             "* DRIVER INPUTS"]
+    for element in ELEMENT_INPUTS:
+        lines.append(f"v{element} {element}_source 0 0")
+        lines.append(f"r{element} {element}_source {element} 1k")
+    ports = " ".join(ELEMENT_INPUTS)
+    lines += ["", "* DAC", f"xdut vdd 0 vref clk rst_n {ports} out idac_core", "cload out 0 2p", "",
+              "* STARTING GUESSES",
+              "* near tt, until the first operating point, by gmin stepping, replaces them with its own",
+              "* nets, from which every later one converges in a few iterations",
+              ".include $ROOT/benches/dac/starting_guesses.sp", "",
+              "* A failed operating point must end the run rather than leave an earlier plot's v(out)",
+              "* to be written. wrdata puts the plot's scale in the first column.",
+              ".control", *OPERATING_POINT_CONTROL, *starting_guess_control(),
+              "set wr_singlescale", "save v(out)", "setplot const",
+              "let high = @vsupply[dc]",
+              "let reference = @vreference[dc]",
+              "echo \"$&reference\" > vref.txt"]
+    levels = {element: 0 for element in ELEMENT_INPUTS}
+    for index, code in enumerate(codes):
+        lines += ["", f"* CODE {code}"]
+        for element, level in element_levels(code).items():
+            if level != levels[element]:
+                lines.append(f"alter @v{element}[dc] = {'high' if level else 0}")
+                levels[element] = level
+        lines += ["op", f"let code = {code}", "let level = v(out)", f"wrdata {name}.txt code level"]
+        if index == 0:
+            lines.append("set appendwrite")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def linearity():
+    return operating_points("linearity", "idac_core at the measured codes, an operating point each",
+                            LINEARITY_CODES, STATIC_OPTIONS)
+
+
+# TRANSIENT DECKS
+# The earlier decks of the static rows, the whole DAC with its decoder holding each code for
+# 3 us, run by make targets to compare with the operating points.
+
+def linearity_transient():
     codes = LINEARITY_CODES
     edges = [1.01 + 3 * index for index in range(len(codes))]
-    return f"""linearity: whole DAC, element steps held 3 us each
-{GENERATED}{SOURCES.format(options='reltol=1e-5 vntol=1e-7 abstol=1e-13')}{gated_clock(edges)}{code_sources(stepped_codes(codes, 0.5, 3))}{DUT}
+    return f"""linearity_transient: whole DAC, element steps held 3 us each
+{GENERATED}{SOURCES.format(options=STATIC_OPTIONS)}{gated_clock(edges)}{code_sources(stepped_codes(codes, 0.5, 3))}{DUT}
 * Code j is applied at 3j+0.5 us, clocked in at 3j+1.01 us and sampled at 3j+4 us. Only the
 * settled samples are measured, so the time step may grow to 100 ns while a code is held.
 .control
@@ -192,7 +327,7 @@ SUPERPOSITION_CODES = [0, 1, 2, 4, 8, 240, 255]
 SUPERPOSITION_HOLDS = [1, 1, 1, 1, 1, 3, 1]
 
 
-def superposition():
+def superposition_transient():
     codes = SUPERPOSITION_CODES
     starts = [sum(SUPERPOSITION_HOLDS[:index]) for index in range(len(codes))]
     edges = [1.01 + 3 * start for start in starts]
@@ -204,8 +339,8 @@ def superposition():
                   for start, code in zip(starts[1:], codes[1:])]
         bits.append(pwl(points))
     end = 3 * sum(SUPERPOSITION_HOLDS) + 1.05
-    return f"""superposition: whole DAC, codes {', '.join(map(str, codes))}
-{GENERATED}{SOURCES.format(options='reltol=1e-5 vntol=1e-7 abstol=1e-13')}{gated_clock(edges)}{code_sources(bits)}{DUT}
+    return f"""superposition_transient: whole DAC, codes {', '.join(map(str, codes))}
+{GENERATED}{SOURCES.format(options=STATIC_OPTIONS)}{gated_clock(edges)}{code_sources(bits)}{DUT}
 * Each code is applied 0.51 us before the clock edge that loads it, and sampled 10 ns before the
 * edge that loads the next, at {', '.join(f'{time:g}' for time in samples)} us. Only the settled
 * samples are measured, so the time step may grow to 100 ns while a code is held.
@@ -226,10 +361,31 @@ MODEL_CODES = [0, 255] + list(range(16, 241, 16))
 
 
 def model_codes():
+    return operating_points("model_codes", "idac_core at the major-carry codes, an operating point each",
+                            MODEL_CODES, STATIC_OPTIONS)
+
+
+def model_step():
+    codes = MODEL_CODES[:2]
+    edges = [1.01 + 3 * index for index in range(len(codes))]
+    return f"""model_step: whole DAC, the step from 0 to 255 that the model's half-way crossing is timed on
+{GENERATED}{SOURCES.format(options=STATIC_OPTIONS)}{gated_clock(edges)}{code_sources(stepped_codes(codes, 0.5, 3))}{DUT}
+* Code 0 is clocked in at 1.01 us and code 255 at 4.01 us, and each is sampled 10 ns before the
+* next edge would come, at 4 and 7 us. The simulator's own steps are written.
+.control
+save v(out)
+tran 1u {3 * len(codes) + 1.05}u 0 5n
+wrdata model_step.txt v(out)
+.endc
+.end
+"""
+
+
+def model_codes_transient():
     codes = MODEL_CODES
     edges = [1.01 + 3 * index for index in range(len(codes))]
-    return f"""model_codes: whole DAC at the major-carry codes, held 3 us each, against the model
-{GENERATED}{SOURCES.format(options='reltol=1e-5 vntol=1e-7 abstol=1e-13')}{gated_clock(edges)}{code_sources(stepped_codes(codes, 0.5, 3))}{DUT}
+    return f"""model_codes_transient: whole DAC at the major-carry codes, held 3 us each, against the model
+{GENERATED}{SOURCES.format(options=STATIC_OPTIONS)}{gated_clock(edges)}{code_sources(stepped_codes(codes, 0.5, 3))}{DUT}
 * Code j is applied at 3j+0.5 us, clocked in at 3j+1.01 us and sampled at 3j+4 us.
 * The simulator's own steps are written, so the step from 0 to 255 can be timed.
 .control
@@ -288,10 +444,16 @@ def unit_pair():
 
 def main():
     decks = [(f"ramp_full_{index}", ramp_full(index)) for index in range(RAMP_SEGMENTS)]
-    decks += [("ramp", ramp()), ("linearity", linearity()), ("superposition", superposition()),
-              ("model_codes", model_codes())]
+    decks += [(f"ramp_full_5ns_{index}", ramp_full(index, "5n")) for index in range(RAMP_SEGMENTS)]
+    decks += [("ramp", ramp()), ("ramp_5ns", ramp("5n")), ("linearity", linearity()),
+              ("linearity_transient", linearity_transient()),
+              ("superposition_transient", superposition_transient()),
+              ("model_codes", model_codes()), ("model_step", model_step()),
+              ("model_codes_transient", model_codes_transient())]
     for name, text in decks:
         (HERE / f"{name}.sp").write_text(text)
+    (HERE / "starting_guesses.sp").write_text(starting_guesses())
+    (HERE.parent / "blocks" / "starting_guesses.sp").write_text(starting_guesses(""))
     (HERE.parent / "blocks" / "unit_pair.sp").write_text(unit_pair())
 
 

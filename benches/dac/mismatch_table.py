@@ -13,7 +13,7 @@ SOURCES = {
     "inl_mismatch": ("linearity", "inl_lsb"),
     "zero_scale_mismatch": ("linearity", "zero_mv"),
     "gain_error_mismatch": ("linearity", "gain_pct"),
-    "superposition_mismatch": ("superposition", "superposition_lsb"),
+    "superposition_mismatch": ("linearity", "superposition_lsb"),
 }
 ROWS = tuple(SOURCES)
 

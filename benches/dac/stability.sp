@@ -15,7 +15,7 @@ vclock clock_source 0 {vdd}
 rclock clock_source clk 50
 vreset reset_source 0 {vdd}
 rreset reset_source rst_n 50
-vcode code_source 0 {vdd}
+vcode code_source 0 0
 rcode code_source code 50
 
 * DAC
@@ -23,17 +23,40 @@ xdut vdd 0 vref clk rst_n code code code code code code code code code code code
 + code code code code out idac_core
 cload out 0 2p
 
+* STARTING GUESSES
+.include $ROOT/benches/dac/starting_guesses.sp
+
 * PROBE CURRENTS
 * Tian's current injection at the driven side of each probe
 ioutput 0 out dc 0 ac 0
 iconverter 0 xdut.rtop dc 0 ac 0
 
 .control
+* STARTING GUESSES
+* The first operating point, by gmin stepping, gives the starting guesses of the eight that the
+* ac analyses take, so each of them converges in a few iterations. A failed one ends the run.
+set strict_errorhandling
+optran 1 1 1 0 1u 0
+op
+foreach net rtop fb isum dump iref ref vbn ibias vcn itail copy
+  let start = v(xdut.$net)
+  alterparam start_$net = $&start
+end
+foreach net fb fold_n fold_p load_gate su_node vbn vcn drive mirror_gate mirror_in mirror_mid iref_mid ibias_mid load_n load_p su_mid tail vcp vcpo
+  let start = v(xdut.xv2i.$net)
+  alterparam start_xv2i_$net = $&start
+end
+reset
+optran 1 1 1 0 1u 0
 save out xdut.rtop i(v.xdut.xtia.vloop_out) i(v.xdut.xv2i.vloop_conv)
-* code 255 first, from the netlist, then code 0
-foreach code 255 0
-  if $code = 0
-    alter vcode dc = 0
+setplot const
+let high = @vsupply[dc]
+
+* code 0 first, from the netlist, then code 255, because the guesses of code 0 lead Newton to
+* code 255 and not the reverse
+foreach code 0 255
+  if $code = 255
+    alter @vcode[dc] = high
   end
 
   * OUTPUT LOOP

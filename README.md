@@ -146,10 +146,12 @@ the default solver's factorisation 26 times slower, with the same results.
 
 ## Use
 
-    make sim        # linearity bench at tt: DNL, INL, zero scale and gain error
+    make sim        # linearity bench at tt: DNL, INL, zero scale, gain error and superposition
     make layout     # the drawn unit-sink array and resistor pair, build/gds/idac_array.gds and idac_rpair.gds
     make crossings  # each block's shortest bench at the crossing corners (not in CI)
-    make mismatch   # linearity and superposition across mismatch: 32 samples at tt, 16 at ss_cold and ff_hot (not in CI)
+    make mismatch   # the linearity bench across 32 more mismatch samples (seed 7) at each corner (not in CI)
+    make reference  # the whole-DAC decks that CI ran before, and settling on a 0.5 ns step (not in CI)
+    make compare    # a CI run's figures against those of make reference, row by row (not in CI)
     make datasheet-samples  # the model bench with 8 mismatch samples at tt, for the datasheet (not in CI)
     make datasheet  # doc/datasheet_rows.rst and the datasheet's plots from a recorded run (not in CI)
     make test       # everything CI runs: build, pytest, signoff run on each configuration, pending list
@@ -165,11 +167,11 @@ installs matplotlib with pip where it runs.
 | rtl/ | the decoder in SystemVerilog |
 | model/ | the real-number model, its ideal parameters and the parameters of each corner from the CI run named in the datasheet |
 | flow/ | the decoder through the OpenROAD flow on sky130hd: run.sh, its configuration, SDC and timing script, and the synthesis script and ABC wrapper that keep ABC off its echo protocol |
-| benches/dac/ | whole-DAC decks (the four ramp_full segments, ramp, linearity, superposition and model_codes are typed out by decks.py, which also types the block bench unit_pair) and the script that types the mismatch table |
+| benches/dac/ | whole-DAC decks and the operating points of idac_core for the static rows (the ramp_full segments, ramp, linearity, model_codes, model_step and the earlier decks that make reference runs are typed out by decks.py, which also types the block bench unit_pair), reference.toml for make reference, and the script that types the mismatch table |
 | benches/blocks/ | one deck for each block bench, the crossing corners and the script that types their tables |
 | benches/logic/ | the testbenches of the decoder and the model, and the decoder through bridges and drivers in ngspice |
 | measure/ | INL and DNL, ramp steps, settling and phase margin from the benches' output, the resistor pair's and the array's errors under a gradient, the ramp_full, model and logic commands, and their ngspice and Icarus helpers |
-| doc/ | design notes, datasheet (its table typed by datasheet_table.py, its plots drawn by plots.py), review findings, failures, plots, and bench_times.py, which types the table of bench times below from a run folder |
+| doc/ | design notes, datasheet (its table typed by datasheet_table.py, its plots drawn by plots.py), review findings, failures, plots, bench_times.py, which types the table of bench times below from a run's folders, and compare_runs.py, which holds one run's figures against another's |
 | signoff/ | idac.toml (the whole DAC), idac_array.toml (the drawn array) and idac_rpair.toml (the drawn resistor pair) with their locked limits, and the pending list |
 | tests/ | pytest known-answer tests, their cases and the planted faults |
 
