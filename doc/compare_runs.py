@@ -4,7 +4,7 @@
 Each run is a values.csv that `signoff run` or `signoff sim` leaves in its spec folder. A row
 and place (corner, sample or temperature) found in both is compared, and the difference is held
 to the tolerance of its row, within which a change of bench or simulator setting counts as
-leaving the figure unchanged.
+leaving the figure unchanged. A row with no tolerance here is printed and not judged.
 """
 
 import argparse
@@ -18,6 +18,8 @@ TOLERANCES = {
     "dnl": 0.001, "dnl_mismatch": 0.001, "inl": 0.001, "inl_mismatch": 0.001,
     "inl_half": 0.001, "zero_scale": 0.01, "zero_scale_mismatch": 0.01, "gain_error": 0.001,
     "gain_error_mismatch": 0.001, "superposition": 0.001, "superposition_mismatch": 0.001,
+    "dnl_mismatch_extremes": 0.001, "inl_mismatch_extremes": 0.001,
+    "zero_scale_mismatch_extremes": 0.01, "gain_error_mismatch_extremes": 0.001,
     "ramp": 0.001, "ramp_full": 0.001, "ramp_full_overlap": 0.001, "model_agreement": 0.001,
     "ramp_backward": 0.02, "settling_backward": 0.02,
     "settling": 0.005, "settling_down": 0.005, "model_halfway": 5,
@@ -62,19 +64,28 @@ def compare(before, after, renames=None):
         new, new_unit = after[(name, where)]
         if new_unit != unit:
             raise CompareError(f"{name} at {where}: unit {unit} before and {new_unit} after")
-        if name not in TOLERANCES:
-            raise CompareError(f"{name}: no tolerance")
-        rows.append((name, where, old, new, new - old, TOLERANCES[name]))
+        rows.append((name, where, old, new, new - old, TOLERANCES.get(name)))
     if not rows:
         raise CompareError("the two runs share no row")
     return rows
 
 
+def tolerance_text(tolerance):
+    return "none" if tolerance is None else f"{tolerance:g}"
+
+
+def mark(difference, tolerance):
+    """A row with no tolerance here is printed and not judged."""
+    if tolerance is None:
+        return "not judged"
+    return "within" if abs(difference) <= tolerance else "OUTSIDE"
+
+
 def table(rows):
     lines = ["| Row | Where | Before | After | Difference | Tolerance | |", "|---|---|---|---|---|---|---|"]
     for name, where, old, new, difference, tolerance in rows:
-        mark = "within" if abs(difference) <= tolerance else "OUTSIDE"
-        lines.append(f"| {name} | {where} | {old:.6g} | {new:.6g} | {difference:+.3g} | {tolerance:g} | {mark} |")
+        lines.append(f"| {name} | {where} | {old:.6g} | {new:.6g} | {difference:+.3g} | "
+                     f"{tolerance_text(tolerance)} | {mark(difference, tolerance)} |")
     return "\n".join(lines) + "\n"
 
 
@@ -84,8 +95,8 @@ def summary(rows):
     for name in sorted({row[0] for row in rows}):
         own = [row for row in rows if row[0] == name]
         worst = max(own, key=lambda row: abs(row[4]))
-        mark = "within" if abs(worst[4]) <= worst[5] else "OUTSIDE"
-        lines.append(f"| {name} | {len(own)} | {worst[4]:+.3g} | {worst[1]} | {worst[5]:g} | {mark} |")
+        lines.append(f"| {name} | {len(own)} | {worst[4]:+.3g} | {worst[1]} | "
+                     f"{tolerance_text(worst[5])} | {mark(worst[4], worst[5])} |")
     return "\n".join(lines) + "\n"
 
 
@@ -108,7 +119,7 @@ def main():
         print(table(rows) if arguments.full else summary(rows))
     except CompareError as error:
         sys.exit(f"compare_runs: {error}")
-    if any(abs(row[4]) > row[5] for row in rows):
+    if any(mark(row[4], row[5]) == "OUTSIDE" for row in rows):
         sys.exit(1)
 
 

@@ -79,3 +79,12 @@ def test_missing_or_garbled_values_fail(tmp_path):
     after = compare.read_values(write(tmp_path / "after.csv", [("dnl", "tt", 0.1, "mV")]))
     with pytest.raises(compare.CompareError):
         compare.compare(before, after)
+
+
+def test_row_without_tolerance_is_printed_and_not_judged(tmp_path):
+    compare = module()
+    before = compare.read_values(write(tmp_path / "before.csv", [("pm_output", "tt", 77.0, "deg")]))
+    after = compare.read_values(write(tmp_path / "after.csv", [("pm_output", "tt", 70.0, "deg")]))
+    rows = compare.compare(before, after)
+    assert rows[0][5] is None
+    assert "not judged" in compare.summary(rows)

@@ -365,36 +365,37 @@ def model_codes():
                             MODEL_CODES, STATIC_OPTIONS)
 
 
-def model_step():
-    codes = MODEL_CODES[:2]
+def held_codes(name, title, codes, note, output):
+    """A whole-DAC transient through codes, each clocked in 3 us after the last, with the
+    simulator's own steps written."""
     edges = [1.01 + 3 * index for index in range(len(codes))]
-    return f"""model_step: whole DAC, the step from 0 to 255 that the model's half-way crossing is timed on
+    return f"""{name}: {title}
 {GENERATED}{SOURCES.format(options=STATIC_OPTIONS)}{gated_clock(edges)}{code_sources(stepped_codes(codes, 0.5, 3))}{DUT}
-* Code 0 is clocked in at 1.01 us and code 255 at 4.01 us, and each is sampled 10 ns before the
-* next edge would come, at 4 and 7 us. The simulator's own steps are written.
-.control
+{note}.control
 save v(out)
 tran 1u {3 * len(codes) + 1.05}u 0 5n
-wrdata model_step.txt v(out)
+wrdata {output} v(out)
 .endc
 .end
 """
+
+
+def model_step():
+    return held_codes(
+        "model_step", "whole DAC, the step from 0 to 255 that the model's half-way crossing is timed on",
+        MODEL_CODES[:2],
+        "* Code 0 is clocked in at 1.01 us and code 255 at 4.01 us, and each is sampled 10 ns before the\n"
+        "* next edge would come, at 4 and 7 us. The simulator's own steps are written.\n",
+        "model_step.txt")
 
 
 def model_codes_transient():
-    codes = MODEL_CODES
-    edges = [1.01 + 3 * index for index in range(len(codes))]
-    return f"""model_codes_transient: whole DAC at the major-carry codes, held 3 us each, against the model
-{GENERATED}{SOURCES.format(options=STATIC_OPTIONS)}{gated_clock(edges)}{code_sources(stepped_codes(codes, 0.5, 3))}{DUT}
-* Code j is applied at 3j+0.5 us, clocked in at 3j+1.01 us and sampled at 3j+4 us.
-* The simulator's own steps are written, so the step from 0 to 255 can be timed.
-.control
-save v(out)
-tran 1u {3 * len(codes) + 1.05}u 0 5n
-wrdata model_codes.txt v(out)
-.endc
-.end
-"""
+    return held_codes(
+        "model_codes_transient",
+        "whole DAC at the major-carry codes, held 3 us each, against the model", MODEL_CODES,
+        "* Code j is applied at 3j+0.5 us, clocked in at 3j+1.01 us and sampled at 3j+4 us.\n"
+        "* The simulator's own steps are written, so the step from 0 to 255 can be timed.\n",
+        "model_codes.txt")
 
 
 PAIRS = 48
