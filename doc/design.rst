@@ -422,6 +422,105 @@ went from a σ of 2.00 to 2.15 mV; its systematic part fell (zero scale without 
 8.49 mV, 1.5 mV from the limit. DNL, INL, gain error and superposition move within what new
 draws let us expect, and superposition stays within 0.0074 LSB.
 
+Since the linearity bench takes operating points, CI runs its 16 samples at every corner, and
+``make mismatch`` draws 32 others (seed 7) at each (``signoff sim signoff/idac.toml linearity
+--corner CORNER --samples 32 --seed 7``, 3.9 minutes on the 8 cores). The CI run of commit
+e4eff57 and ``make mismatch`` on the same circuit gave the table below. The CI rows at ss_cold
+and ff_hot are the project rows named ``_extremes``. One sample failed a row: sample 70021 at
+ss_cold reads 10.35 mV of zero scale, against the specification's ±10 mV. It is the draw that
+reads 8.49 mV at tt, the worst of the 32 there, and its offset grows when cold. It stands in
+signoff/pending until the output amplifier is sized for offset (section Output amplifier:
+folded cascode and dump copy, whose folding sinks and mirror carry most of the offset). Every
+other sample met every row, and the superposition residual stays within 0.0128 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - dnl_mismatch, worst
+     - dnl_mismatch, 3 sigma
+     - inl_mismatch, worst
+     - inl_mismatch, 3 sigma
+     - zero_scale_mismatch, worst
+     - zero_scale_mismatch, 3 sigma
+     - gain_error_mismatch, worst
+     - gain_error_mismatch, 3 sigma
+     - superposition_mismatch, worst
+     - superposition_mismatch, 3 sigma
+   * - tt, CI
+     - 16
+     - 0.199
+     - 0.122
+     - 0.298
+     - 0.174
+     - 5.24
+     - 6.57
+     - 0.705
+     - 1.06
+     - -0.00178
+     - 0.00126
+   * - ss_cold, CI
+     - 16
+     - 0.235
+     - 0.144
+     - 0.354
+     - 0.206
+     - 6.88
+     - 7.44
+     - 0.708
+     - 1.21
+     - 0.000832
+     - 0.000881
+   * - ff_hot, CI
+     - 16
+     - 0.169
+     - 0.102
+     - 0.246
+     - 0.147
+     - -4.64
+     - 5.77
+     - 0.679
+     - 0.927
+     - -0.00739
+     - 0.00411
+   * - tt, seed 7
+     - 32
+     - 0.205
+     - 0.0994
+     - 0.248
+     - 0.129
+     - 8.49
+     - 7.44
+     - 0.906
+     - 1.24
+     - -0.0029
+     - 0.00181
+   * - ss_cold, seed 7
+     - 32
+     - 0.242
+     - 0.117
+     - 0.29
+     - 0.152
+     - 10.4
+     - 8.4
+     - -1
+     - 1.41
+     - -0.000921
+     - 0.00127
+   * - ff_hot, seed 7
+     - 32
+     - 0.172
+     - 0.0822
+     - 0.225
+     - 0.11
+     - 6.53
+     - 6.67
+     - 0.912
+     - 1.09
+     - -0.0128
+     - 0.00678
+
 Array layout plan
 -----------------
 

@@ -73,6 +73,13 @@ Output amplifier (idac_tia)
   1.8 V against 0.58 V on the mirror. The clamp reference was raised to 17 uA and the clamp
   length cut to 0.5 um, for 0.05 nA.
 
+- **Zero scale past its limit in one cold sample.** With the linearity bench on operating
+  points, ``make mismatch`` ran 32 samples with seed 7 at ss_cold for the first time, and
+  sample 70021 read 10.35 mV of zero scale against ±10 mV (8.49 mV at tt). The folded-cascode
+  stage's offset, mostly its folding sinks at a gm/ID near 12.5 and its PMOS mirror, grows when
+  cold. Not fixed yet: the amplifier is to be sized for offset, and signoff/pending lists the
+  sample until then.
+
 Drivers and decoder
 -------------------
 

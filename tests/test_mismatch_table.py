@@ -38,3 +38,19 @@ def test_without_a_corner_every_sample_counts(tmp_path):
     write_values(path)
     values, _ = table().sample_values(path)
     assert len(values["superposition_mismatch"]) == 4
+
+
+def test_extremes_rows_stand_for_their_row_once(tmp_path):
+    path = tmp_path / "values.csv"
+    lines = ["row,where,value,unit,netlist"]
+    for sample in (1, 2):
+        # a run of one corner prints the same samples under both names
+        lines.append(f"dnl_mismatch,ss_cold sample {sample},0.{sample},LSB,schematic")
+        lines.append(f"dnl_mismatch_extremes,ss_cold sample {sample},0.{sample},LSB,schematic")
+        # a CI run prints them under the extremes name alone
+        lines.append(f"dnl_mismatch_extremes,ff_hot sample {sample},0.0{sample},LSB,schematic")
+    path.write_text("\n".join(lines) + "\n")
+    values, _ = table().sample_values(path, "ss_cold")
+    assert values["dnl_mismatch"] == [0.1, 0.2]
+    values, _ = table().sample_values(path, "ff_hot")
+    assert values["dnl_mismatch"] == [0.01, 0.02]

@@ -19,16 +19,19 @@ ROWS = tuple(SOURCES)
 
 
 def sample_values(path, corner=None):
-    """Samples of each row in a values.csv, of one corner only where corner is given (a CI
-    run holds the superposition samples of tt and ff_hot in one file)."""
-    values = {row: [] for row in ROWS}
+    """Samples of each row in a values.csv, of one corner only where corner is given (a CI run
+    holds the samples of every corner in one file). A row's samples at ss_cold and ff_hot stand
+    under its name with _extremes in a CI run, and under both names in a run of one corner."""
+    found = {}
     with open(path) as handle:
         for record in csv.DictReader(handle):
-            if record["row"] not in values or "sample" not in record["where"]:
+            row = record["row"].removesuffix("_extremes")
+            if row not in ROWS or "sample" not in record["where"]:
                 continue
             if corner is not None and not record["where"].startswith(f"{corner} sample"):
                 continue
-            values[record["row"]].append(float(record["value"]))
+            found.setdefault((row, record["where"]), float(record["value"]))
+    values = {row: [value for (name, _), value in found.items() if name == row] for row in ROWS}
     return values, 0
 
 

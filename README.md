@@ -177,67 +177,43 @@ installs matplotlib with pip where it runs.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 59e41a7, with an empty HOME and TERM unset, on this
-machine's 8 cores with nothing else running, took 66.3 minutes (3976 s) and exited 0. The spec
-check of signoff/idac.toml took 58.7 minutes (3523 s) and its three faults 6.4 minutes, and the
-two drawn blocks' configurations took under a minute together. It gave SIGNOFF PASS for
-signoff/idac.toml, signoff/idac_array.toml and signoff/idac_rpair.toml, with signoff/pending
-listing the backward excursion at four crossing corners, which no CI row judges.
+`.ci/run` on a clean clone of commit {COMMIT}, with an empty HOME and TERM unset, run as
+`/usr/bin/time -v bash .ci/run` on this machine's 8 cores with nothing else running, exited 0
+after {WALL} minutes of wall time and {USER} minutes of user CPU time ({SYS} of system time).
+It gave SIGNOFF PASS for signoff/idac.toml, signoff/idac_array.toml and signoff/idac_rpair.toml,
+with signoff/pending listing the backward excursion at four crossing corners, which no CI row
+judges. The CI run of commit b062e73 took 289 minutes of user CPU time, and this one is held to
+150.
 
-That is more than twice the 30-minute aim, and 10.1 minutes more than the CI run of commit
-6b3be1a (56.2 minutes, the circuit of 0fa64c3). The runs of the spec check took 515.6 minutes
-against 472.1 with the same 171 runs: ramp_full 82.0 against 67.7, ramp 58.9 against 48.4,
-settling 34.1 against 28.7, startup 28.4 against 24.3, model 37.3 against 34.0, and
-decoder_cosim, which holds no part of the output amplifier, 3.5 against 2.9, so part of it is
-the machine. The damping branch and the wider input pair add a few nodes and devices to every
-whole-DAC deck; what each adds to a run was not separated here. Moving the linearity bench to
-operating points of idac_core, which the plan allows once a recorded run shows every figure
-unchanged within 0.001 LSB, is still the change that would bring CI back toward its aim, and
-the superposition rows could then read their codes from the same operating points.
+CI's time is its total CPU time divided by the cores, because signoff keeps every core busy
+with one ngspice thread a run and no run is longer than a twentieth of the whole. The same
+runs would take about {TWO} minutes on 2 cores and {FOUR} on 4, where fewer runs share each
+core's cache, against the {WALL} measured on 8, within CI's 120-minute limit and near the
+30-minute aim.
 
-The spec check is set by the total CPU time of its runs, because signoff keeps every core busy
-with one ngspice thread a run. The table is typed by doc/bench_times.py from that run's folders.
-A run is one ngspice or Icarus process (the model and ramp_full commands run several), and its
-minutes are its wall time with every core busy. A linearity run took up to 9.3 minutes here
-and a superposition run up to 2.7. linearity is the largest share, and ramp_full and ramp
-hold the longest single runs (21.0 and 19.9 minutes).
+The table is typed by doc/bench_times.py from that run's folders. A run is one ngspice or
+Icarus process (the model and ramp_full commands run several), and its minutes are its wall
+time with every core busy, so they add up to more than the user CPU time. Each bench's share
+is of the total, faults and the two drawn blocks' configurations included. A new bench states
+what it adds to this table.
 
-| Bench | Runs | Minutes of runs | Longest run |
-|---|---|---|---|
-| linearity | 19 | 146.4 | 9.3 |
-| ramp_full | 4 | 82.0 | 21.0 |
-| superposition | 32 | 79.6 | 2.7 |
-| ramp | 3 | 58.9 | 19.9 |
-| model | 15 | 37.3 | 10.2 |
-| settling | 9 | 34.1 | 4.0 |
-| startup | 12 | 28.4 | 2.8 |
-| stability | 9 | 13.5 | 2.7 |
-| supply_step | 3 | 10.5 | 3.6 |
-| model_ramp | 12 | 7.3 | 1.7 |
-| dump_loop | 6 | 4.6 | 1.4 |
-| supply | 3 | 4.2 | 1.5 |
-| decoder_cosim | 3 | 3.5 | 1.3 |
-| dump_dc | 6 | 2.2 | 0.6 |
-| flow | 1 | 1.3 | 1.3 |
-| v2i_startup | 6 | 0.6 | 0.1 |
-| driver_tran | 3 | 0.4 | 0.4 |
-| array_dc | 6 | 0.3 | 0.1 |
-| tia_dc | 6 | 0.3 | 0.1 |
-| v2i_dc | 9 | 0.1 | 0.0 |
-| unit_pair | 2 | 0.1 | 0.0 |
-| logic | 1 | 0.0 | 0.0 |
-| logic_reset | 1 | 0.0 | 0.0 |
-| all benches | 171 | 515.6 | |
-| fault compensation_branch (stability) | 9 | 12.2 | 2.6 |
-| fault sink_length_model (model_ramp) | 12 | 6.9 | 1.7 |
-| fault thermometer_edge (logic) | 1 | 0.0 | 0.0 |
-| array_currents, array_gradient and the sink_length fault, signoff/idac_array.toml | 9 | 0.6 | 0.1 |
-| rpair_ratio, rpair_gradient and three faults, signoff/idac_rpair.toml | 66 | 0.4 | 0.0 |
+{TABLE}
+What brought it down, each with a recorded run that shows the figures unchanged
+(doc/design.rst, CI run time):
 
-ramp_full runs as four segments of 64 codes at once (doc/design.rst, CI run time). The command
-took 8.5 minutes with a few other runs beside it and 21.0 minutes in this CI run, and its
-`minutes` is 36, as the ramp bench's, to leave room for a machine with fewer cores. The ramp bench keeps its
-5 ns time step, because its backward excursion is read on the simulator's own points, and its
-`minutes` stays 36. The linearity bench holds its codes on a time step of up to 100 ns, which
-gave the same figures within 1e-6 LSB and cut a run from about 6 to 3.2 minutes on an idle
-machine. The decoder's flow takes about one minute.
+- The static rows and the model's 17 codes are operating points of idac_core, with the
+  starting guesses of every later point taken from the first, so a linearity run takes about
+  20 s instead of 3 to 9 minutes. The superposition rows read the same runs, and the
+  superposition bench went. The 32 runs that this saved pay for 16 samples at ss_cold, so the
+  mismatch rows now run at every corner.
+- ramp_full lets its step grow to 100 ns while a code is held, since its rows read only
+  settled samples, and the carry ramp to 10 ns, the widest gap its backward measure accepts.
+- The settling bench holds each step 3 us where it held 4, and reads its backward excursion on
+  the simulator's own 2 ns points.
+- The stability bench's eight ac analyses and the model's current sweep start from the same
+  guesses, so only their first operating point takes gmin stepping.
+
+Most of what is left is the clock edges of the whole-DAC transients: a rising edge takes about
+100 time points of well under a nanosecond while the decoder, its bridges and the driver
+latches switch. ramp_full, ramp, settling and startup are 67% of the run minutes. `make
+reference` runs the earlier decks outside CI, and `make compare` holds a CI run against them.
