@@ -95,26 +95,27 @@ passives, supply and temperature (doc/design.rst, Crossings).
 Characteristics
 ---------------
 
-The table gives every row of the specification, from the CI run of commit 59e41a7. Minimum and
+The table gives every row of the specification, from the CI run of commit 504d082. Minimum and
 maximum are taken over the three corners and every temperature, supply or code that the row
 reaches, and typical is the value at tt and 27 C. A mismatch row gives the worst of its samples.
 The analog figures come from the kit's transistor models with the schematic blocks, the
-extracted unit-sink array and the extracted resistor pair. The model row compares the real-number model with a separate whole-
-circuit transient, the logic rows come from the RTL in Icarus, and the flow rows from the
+extracted unit-sink array and the extracted resistor pair. The model row compares the real-number model with separate operating
+points of the transistor circuit at the 17 codes and a whole-circuit transient of the step from 0
+to 255, the logic rows come from the RTL in Icarus, and the flow rows from the
 decoder routed through the sky130hd OpenROAD flow.
 
 .. include:: datasheet_rows.rst
 
 Notes on the table:
 
-- Full-scale steps move against their direction by at most 0.73 LSB at the three
-  corners at -40 and 125 C, and one-code steps, such as the midscale carry, by at most
+- Full-scale steps move against their direction by at most 0.84 LSB at the three
+  corners at -40 and 125 C, read on the simulator's own points, and one-code steps, such as the midscale carry, by at most
   0.21 LSB; the project holds both to 1 LSB. At four of the eleven crossing corners
   that ``make crossings`` runs (sf at -40 and 125 C, ff with high passives and ss with low
   passives at -40 C) the amplifier's step bench reads 1.3 to 2.5 LSB a few tens of
   nanoseconds after the edge, and the project lists it as open (doc/design.rst, Crossings).
 - The superposition residual, code 255 against code 240 with the four binary steps added, is
-  within 0.0074 LSB across 16 mismatch samples at tt and 16 at ff_hot, so the 256-code DNL and
+  within 0.0074 LSB across 16 mismatch samples at each corner, so the 256-code DNL and
   INL that the linearity bench builds from 21 measured codes hold (bound 0.02 LSB).
 - Noise was not simulated.
 
@@ -152,14 +153,14 @@ Timing
 
 Settling is timed from the clock edge that registers the code to the last crossing of a
 0.5 LSB band. The worst of -40, 27 and 125 C is given for the step up, and of -40 and 125 C
-for the step down. The figures come from the CI run of commit 59e41a7. rst_n is released
+for the step down. The figures come from the CI run of commit 504d082. rst_n is released
 without regard to clk, and a release next to an edge can delay the first code by one cycle.
 
 Supply current and area
 -----------------------
 
 The supply current at 1.8 V and 27 C over the three process corners is 0.58 to 0.71 mA at
-code 0 and 0.39 to 0.45 mA at code 255, in the CI run of commit 59e41a7. At code 0 the
+code 0 and 0.39 to 0.45 mA at code 255, in the CI run of commit 504d082. At code 0 the
 elements' current flows from vdd through the dump buffer's follower, and the output amplifier
 sinks a copy of it from out; at code 255 it flows from out through R_fb.
 
@@ -178,13 +179,13 @@ The curves below are drawn by doc/plots.py from the recorded runs named in each 
 .. figure:: transfer_model.png
 
    Transfer function of the real-number model at the three corners, from the parameters that
-   the model bench wrote in the CI run of commit 59e41a7.
+   the model bench wrote in the CI run of commit 504d082.
 
 .. figure:: linearity_extracted.png
 
    DNL and endpoint INL of all 256 codes on transistors with the extracted array and resistor
    pair, built by measure/linearity.py from the linearity bench's own runs at the three corners
-   and its 16 mismatch samples at tt, in the CI run of commit 59e41a7. These are the runs that
+   and its 16 mismatch samples at tt, in the CI run of commit 504d082. These are the runs that
    the DNL and INL rows judge.
 
 .. figure:: linearity_model.png
@@ -197,7 +198,7 @@ The curves below are drawn by doc/plots.py from the recorded runs named in each 
 .. figure:: settling_extracted.png
 
    Full-scale steps up and down into 2 pF on transistors with the extracted array and resistor
-   pair, settling bench at each corner's own temperature (the CI run of commit 59e41a7).
+   pair, settling bench at each corner's own temperature (the CI run of commit 504d082).
 
 .. figure:: array.png
 
@@ -214,7 +215,7 @@ Model
 model/idac_model.sv is the real-number model for the chip's simulations. It contains the
 product's decoder, so its registers and reset are those of the RTL, and it reads one parameter
 file given by ``+parameters=FILE``. The files model/idac_model.CORNER.txt hold the parameters
-of each corner as the model bench wrote them in the CI run of commit 59e41a7, and
+of each corner as the model bench wrote them in the CI run of commit 504d082, and
 model/ideal.txt the ideal ones. At the 17
 major-carry codes the model agrees with the transistors within 0.057 LSB, and its step
 crosses half way within 2 ns of theirs. doc/design.rst gives its equation and the

@@ -1049,6 +1049,11 @@ and no damping branch.
      - +5.24 mV and 6.57 mV (+5.42 and 5.94; first circuit -1.32 and 1.83 mV)
      - row ``zero_scale_mismatch``
 
+The settling bench has since read its backward excursion on the simulator's own points rather
+than on a copy linearized to 1 ns, and the same circuit reads 0.62 to 0.84 LSB at the same
+places in the CI run of commit 504d082 (section CI run time). The superposition samples now
+come from the linearity bench, at every corner.
+
 Drivers and timing
 ------------------
 
@@ -1697,7 +1702,7 @@ R_fb at tt (5.50766 against 5.50779 kOhm). The model keeps both parameters, so i
 circuit if either moves again.
 
 The parameters in the table are those that the model bench wrote in the CI run of commit
-59e41a7 (``signoff run signoff/idac.toml`` by ``.ci/run`` on a clean clone), and
+504d082 (``signoff run signoff/idac.toml`` by ``.ci/run`` on a clean clone), and
 model/idac_model.CORNER.txt are copies of its files. tia_step now holds the converter, bias,
 extracted array, rails, dump buffer and resistor pair around the output amplifier and steps
 every element at once through switch pairs of the drivers' sizes, because the amplifier's copy
@@ -1706,13 +1711,14 @@ vbn. Its slew is the line through 20% and 50% of the step, so the model crosses 
 where the bench does, and tau is read from 50 to 10 LSB of error, because below some 5 LSB the
 array's bias recovers from the kick with a longer tail that the model leaves out.
 
-The model bench (``model`` in signoff/idac.toml, measure/model.py) runs those four block decks
-and a whole-circuit transient of its own, benches/dac/model_codes.sp, at the 17 major-carry codes
-(0, then 255, then 16 to 240 by 16), each held 3 us. It writes the corner's parameter file into
-its run folder, runs the model in Icarus on the same stimulus and on a 256-code ramp, and
-prints the model's error against the transistors at the 17 codes, the difference of the
+The model bench (``model`` in signoff/idac.toml, measure/model.py) runs those four block decks,
+operating points of idac_core at the 17 major-carry codes (benches/dac/model_codes.sp, 0, then
+255, then 16 to 240 by 16) and a whole-circuit transient of the step from 0 to 255
+(benches/dac/model_step.sp). It writes the corner's parameter file into its run folder, runs
+the model in Icarus on a stimulus that holds each of the 17 codes 3 us and on a 256-code ramp,
+and prints the model's error against the transistors at the 17 codes, the difference of the
 half-way crossing times of the step from 0 to 255, and the model's DNL and INL. The CI run of
-commit 59e41a7 gave these figures:
+commit 504d082 gave these figures:
 
 .. list-table:: Model against the transistors (extracted array and resistor pair)
    :header-rows: 1
@@ -1858,9 +1864,10 @@ stops the run: ngspice's fallback to a transient operating point is turned off a
 from the same run, so the superposition bench went.
 
 The CI rows (three corners and 16 samples at tt) and the superposition samples at ff_hot were
-run both ways with ``signoff sim`` on the extracted blocks, the transient decks by ``make
-reference``. The largest difference of every row was within 3.3e-6 LSB, 1e-5 mV and
-1e-6 %:
+run both ways with ``signoff sim`` on the extracted blocks: the transient decks of commit
+b062e73, which ``make reference`` now runs as linearity_transient.sp and
+superposition_transient.sp, and the operating points. The largest difference of every row was
+within 3.3e-6 LSB, 1e-5 mV and 1e-6 %:
 
 .. list-table:: Operating points against the transient decks of commit b062e73
    :header-rows: 1
@@ -1887,8 +1894,8 @@ reference``. The largest difference of every row was within 3.3e-6 LSB, 1e-5 mV 
      - 16 samples at tt and 16 at ff_hot
      - 3.1e-6 LSB at ff_hot
 
-A linearity run now takes about 30 s at tt and 45 s at ss_cold, where the first operating
-point needs true gmin stepping, against 3.2 minutes for the transient deck on an idle machine.
+A linearity run took 11 to 30 s in the CI run of commit e4eff57, with every core busy,
+against 3.2 minutes for the transient deck on an idle machine and 3 to 9 minutes in CI.
 That leaves room for the 16 samples at ss_cold and ff_hot that only ``make mismatch`` ran
 before: the project rows ``dnl_mismatch_extremes``, ``inl_mismatch_extremes``,
 ``zero_scale_mismatch_extremes`` and ``gain_error_mismatch_extremes`` hold them to the
@@ -1913,8 +1920,8 @@ from a first operating point at code 0, so the four analyses at code 0 and, at e
 ff_hot at -40 C, the four at code 255 converge directly. It runs code 0 before code 255, because
 Newton reaches code 255 from code 0's guesses and not the reverse. Both phase margins at the
 three corners and both temperature ends moved by 0.0064 degrees at most against the rehearsal
-run below, and the nine runs took 3.4 minutes of user CPU together instead of 5.6 with the
-guesses taken at code 255 first.
+run of the section's end, and the nine runs took 3.4 minutes of user CPU together instead of
+5.6 with the guesses taken at code 255 first.
 
 **Settling.** The settling bench steps from 0 to 255 on the edge at 2.01 us and back on the edge
 at 5.01 us, and holds each step 3 us, one microsecond past its row's limit, where the deck of
@@ -1986,7 +1993,9 @@ about 30 ns after its edge, before its dip, comes out higher on coarse steps. Th
 at 0.84 LSB at most against 1 LSB, where the linearized copy read 0.73.
 
 **ramp_full and ramp.** ramp_full's rows judge only samples taken 0.99 us after each edge, so
-its segments now let the step grow to 100 ns. At tt every one of the 255 steps moved by
+its segments now let the step grow to 100 ns. The decks on 5 ns were run by ``signoff sim`` on
+commit b062e73's decks, and those on longer steps from copies typed by decks.py with the new
+step, in a scratch configuration. At tt every one of the 255 steps moved by
 1.3e-5 LSB at most, the smallest step from 0.995890 to 0.995899 LSB, the overlap from
 0.00040 to 0.00037 LSB and the DNL of the sampled steps from 0.00436 to 0.00435 LSB. A segment
 took 11,800 points instead of 24,100, and 913 s of ngspice analysis instead of 1,614 s, both
@@ -2011,6 +2020,16 @@ edge, which the measure refuses.
    * - ff_hot
      - 0.99697, 0.99697
      - 0.0566, 0.0565
+
+**The budget.** A rehearsal of ``signoff run signoff/idac.toml`` with every change above but
+the starting guesses of the stability bench and of model_currents took 155.4 minutes of user
+CPU time and 23.3 minutes of wall time (``/usr/bin/time -v``, the 8 cores otherwise idle), above
+the 150 minutes that the whole CI run may take. Those two changes brought the clean-clone CI
+run of commit e4eff57 to 144.3 minutes of user CPU and 21.1 minutes of wall time, with every
+figure of the rehearsal unchanged but the phase margins above and the model's figures, which
+moved by 3.6e-7 LSB at most. The clean-clone CI run of commit 504d082, with every figure the
+same as that of e4eff57, took 135.5 minutes of user CPU and 19.7 minutes of wall time. The
+README gives its table of bench times.
 
 ramp_full runs as four segments of 64 codes, each its own ngspice run in a folder of its own,
 started in parallel by measure/ramp_full.py. Every segment keeps the old deck's sources, edges

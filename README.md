@@ -27,7 +27,7 @@ together as one block, idac_rpair.
 
 ## Results
 
-Every figure below comes from the CI run of commit 59e41a7 (`signoff run` on each configuration,
+Every figure below comes from the CI run of commit 504d082 (`signoff run` on each configuration,
 called by `.ci/run` on a clean clone), with the kit's models, the schematic blocks, the
 extracted unit-sink array and the extracted resistor pair, the real-number model in Icarus, and
 the decoder through the sky130hd OpenROAD flow. signoff/pending lists what is not yet met. Where a row runs at several temperatures, codes or supply ramps, the worst value is
@@ -36,9 +36,9 @@ given.
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | ramp_full, smallest step of codes 0 to 255 | ≥ 0.5 LSB | 0.996 | tt only | tt only | `ramp_full` |
-| ramp_full, overlap step of two segments, difference | ≤ 0.01 LSB | 0.00040 | tt only | tt only | `ramp_full` |
+| ramp_full, overlap step of two segments, difference | ≤ 0.01 LSB | 0.00037 | tt only | tt only | `ramp_full` |
 | ramp, smallest step of codes 112 to 144 and back | ≥ 0.5 LSB | 0.996 | 0.995 | 0.997 | `ramp` |
-| ramp, largest backward excursion within a step | ≤ 1 LSB | 0.037 | 0.209 | 0.057 | `ramp` |
+| ramp, largest backward excursion within a step | ≤ 1 LSB | 0.037 | 0.207 | 0.057 | `ramp` |
 | DNL | ≤ 0.5 LSB | 0.0039 | 0.0043 | 0.0028 | `linearity` |
 | INL | ≤ 1 LSB | 0.0036 | 0.0051 | 0.0080 | `linearity` |
 | zero scale | ±10 mV | 0.47 mV | 1.45 mV | -0.66 mV | `linearity` |
@@ -46,7 +46,7 @@ given.
 | superposition residual, code 255 against 240 and the binary steps | ±0.02 LSB | -0.0011 | 0.0001 | -0.0052 | `linearity` |
 | settling, code 0 to 255 | ≤ 2 us | 1.04 us | 1.21 us | 0.88 us | `settling` |
 | settling, code 255 to 0 | ≤ 2 us | 0.44 us | 0.55 us | 0.33 us | `settling` |
-| full-scale steps, backward excursion | ≤ 1 LSB | 0.73 | 0.72 | 0.60 | `settling` |
+| full-scale steps, backward excursion | ≤ 1 LSB | 0.80 | 0.84 | 0.81 | `settling` |
 | phase margin, output loop, codes 0 and 255 | ≥ 50° | 77.8° | 80.3° | 73.7° | `stability` |
 | phase margin, converter loop | ≥ 50° | 77.4° | 78.6° | 76.2° | `stability` |
 | start-up to code 128 settled | ≤ 10 us | 4.21 us | 4.56 us | 3.85 us | `startup` |
@@ -67,7 +67,9 @@ given.
 
 The carry ramp does not step backwards: the dump side of every switch pair is held at vref,
 and the largest backward excursion within any one-code step is 0.21 LSB. Full-scale steps no
-longer move backwards past 1 LSB at the locked corners (0.73 LSB at most). The output
+longer move backwards past 1 LSB at the locked corners (0.84 LSB at most, read on the settling
+bench's own 2 ns points, which a 0.5 ns step matches within 0.007 LSB at the three corners;
+the earlier copy linearized to 1 ns read 0.73). The output
 amplifier sinks a copy of the dump current from out, its first stage is a folded cascode with
 cascode compensation, and isum carries 3 pF; that removed the first circuit's glitch in the
 first 3 ns of a step (11.0 LSB). Its pair's tail now sits below the folding sinks, so neither
@@ -91,20 +93,20 @@ signoff/idac_rpair.toml: rref_short by LVS, rfb_jumper (one R_fb string's jumper
 in the map that netlist and layout share) by the nominal ratio row, and ref_row_shift (an R_ref
 row one row too high) by the gradient row.
 
-The mismatch rows run 16 samples at tt in CI, on the extracted array and resistor pair, and the
-superposition row 16 samples at tt and 16 at ff_hot. `make mismatch` adds 32 samples at tt with
-another seed and 16 at each extreme corner, of the linearity and superposition benches, on the
-circuit of commit 6b919af (81.5 minutes on the 8 cores). Every sample met every row.
-doc/design.rst gives the 3σ spreads. The zero-scale spread is the thinnest margin: one sample
-of the 32 at tt reads 8.49 mV against the ±10 mV limit.
+The mismatch rows run 16 samples at each corner in CI, on the extracted array and resistor
+pair: the specification's rows at tt and the project rows named `_extremes` at ss_cold and
+ff_hot. `make mismatch` adds 32 samples at each corner with another seed (3.9 minutes on the 8
+cores). One of its samples misses a row: sample 70021 at ss_cold reads 10.35 mV of zero scale
+against ±10 mV (8.49 mV at tt), and signoff/pending lists it until the output amplifier is sized
+for offset. Every other sample met every row. doc/design.rst gives the 3σ spreads.
 
-| Row, across mismatch | Limit | tt, CI (16) | tt, seed 7 (32) | ss_cold (16) | ff_hot (16) |
-|---|---|---|---|---|---|
-| DNL | ≤ 0.5 LSB | 0.199 | 0.205 | 0.235 | 0.169 |
-| INL | ≤ 1 LSB | 0.298 | 0.248 | 0.354 | 0.246 |
-| zero scale | ±10 mV | 5.24 mV | 8.49 mV | 6.88 mV | -4.64 mV |
-| gain error | ±3% | 0.70% | 0.91% | 0.71% | 0.68% |
-| superposition residual | ±0.02 LSB | -0.0018 | -0.0029 | 0.00083 | -0.0074 (CI -0.0018FF) |
+| Row, across mismatch | Limit | tt, CI (16) | ss_cold, CI (16) | ff_hot, CI (16) | tt, seed 7 (32) | ss_cold, seed 7 (32) | ff_hot, seed 7 (32) |
+|---|---|---|---|---|---|---|---|
+| DNL | ≤ 0.5 LSB | 0.199 | 0.235 | 0.169 | 0.205 | 0.242 | 0.172 |
+| INL | ≤ 1 LSB | 0.298 | 0.354 | 0.246 | 0.248 | 0.290 | 0.225 |
+| zero scale | ±10 mV | 5.24 mV | 6.88 mV | -4.64 mV | 8.49 mV | 10.35 mV (missed) | 6.53 mV |
+| gain error | ±3% | 0.70% | 0.71% | 0.68% | 0.91% | -1.00% | 0.91% |
+| superposition residual | ±0.02 LSB | -0.0018 | 0.00083 | -0.0074 | -0.0029 | -0.00092 | -0.0128 |
 
 The drawn array has its own configuration, signoff/idac_array.toml: zero DRC errors in Magic's
 full rules and the kit's KLayout deck, an LVS match of 542 transistors and 272 rail resistors,
@@ -177,19 +179,19 @@ installs matplotlib with pip where it runs.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit {COMMIT}, with an empty HOME and TERM unset, run as
+`.ci/run` on a clean clone of commit 504d082, with an empty HOME and TERM unset, run as
 `/usr/bin/time -v bash .ci/run` on this machine's 8 cores with nothing else running, exited 0
-after {WALL} minutes of wall time and {USER} minutes of user CPU time ({SYS} of system time).
+after 19.7 minutes of wall time and 135.5 minutes of user CPU time (1.3 of system time).
 It gave SIGNOFF PASS for signoff/idac.toml, signoff/idac_array.toml and signoff/idac_rpair.toml,
-with signoff/pending listing the backward excursion at four crossing corners, which no CI row
-judges. The CI run of commit b062e73 took 289 minutes of user CPU time, and this one is held to
+with signoff/pending listing the backward excursion at four crossing corners and one sample of
+`make mismatch` at ss_cold, which no CI row judges. The CI run of commit b062e73 took 289 minutes of user CPU time, and this one is held to
 150.
 
 CI's time is its total CPU time divided by the cores, because signoff keeps every core busy
-with one ngspice thread a run and no run is longer than a twentieth of the whole. The same
-runs would take about {TWO} minutes on 2 cores and {FOUR} on 4, where fewer runs share each
-core's cache, against the {WALL} measured on 8, within CI's 120-minute limit and near the
-30-minute aim.
+with one ngspice thread a run, and the longest run (a carry ramp, 10.4 minutes) is short
+against the whole. From the CPU time, the same CI would take about 70 minutes on 2 cores and
+35 on 4, against the 19.7 measured on 8; those two figures are estimates, not runs. That is
+within CI's 120-minute limit on 2 cores, and under the 30-minute aim on 8.
 
 The table is typed by doc/bench_times.py from that run's folders. A run is one ngspice or
 Icarus process (the model and ramp_full commands run several), and its minutes are its wall
@@ -197,23 +199,57 @@ time with every core busy, so they add up to more than the user CPU time. Each b
 is of the total, faults and the two drawn blocks' configurations included. A new bench states
 what it adds to this table.
 
-{TABLE}
-What brought it down, each with a recorded run that shows the figures unchanged
-(doc/design.rst, CI run time):
+| Bench | Runs | Minutes of runs | Share | Longest run |
+|---|---|---|---|---|
+| ramp_full | 4 | 36.1 | 22.3% | 9.4 |
+| ramp | 3 | 31.0 | 19.1% | 10.4 |
+| settling | 9 | 22.9 | 14.1% | 2.8 |
+| startup | 12 | 17.5 | 10.8% | 1.9 |
+| linearity | 51 | 15.9 | 9.8% | 0.5 |
+| model | 18 | 7.0 | 4.3% | 1.0 |
+| supply_step | 3 | 6.3 | 3.9% | 2.1 |
+| stability | 9 | 4.5 | 2.8% | 0.8 |
+| model_ramp | 12 | 3.4 | 2.1% | 1.0 |
+| dump_loop | 6 | 2.7 | 1.7% | 0.7 |
+| supply | 3 | 2.5 | 1.5% | 0.8 |
+| decoder_cosim | 3 | 1.8 | 1.1% | 0.6 |
+| dump_dc | 6 | 1.3 | 0.8% | 0.4 |
+| flow | 1 | 0.9 | 0.6% | 0.9 |
+| v2i_startup | 6 | 0.5 | 0.3% | 0.1 |
+| driver_tran | 3 | 0.3 | 0.2% | 0.3 |
+| tia_dc | 6 | 0.2 | 0.1% | 0.1 |
+| array_dc | 6 | 0.2 | 0.1% | 0.0 |
+| v2i_dc | 9 | 0.1 | 0.0% | 0.0 |
+| logic | 1 | 0.0 | 0.0% | 0.0 |
+| unit_pair | 2 | 0.0 | 0.0% | 0.0 |
+| logic_reset | 1 | 0.0 | 0.0% | 0.0 |
+| all benches of idac | 174 | 155.1 | 95.6% |  |
+| fault compensation_branch (stability) | 9 | 3.0 | 1.8% | 0.5 |
+| fault sink_length_model (model_ramp) | 12 | 3.5 | 2.1% | 1.1 |
+| fault thermometer_edge (logic) | 1 | 0.0 | 0.0% | 0.0 |
+| idac_array, its benches and faults | 9 | 0.3 | 0.2% | 0.1 |
+| idac_rpair, its benches and faults | 66 | 0.3 | 0.2% | 0.0 |
+| total | 271 | 162.1 | 100% | |
+
+
+What brought it down, each with a recorded run against the earlier decks (doc/design.rst, CI
+run time):
 
 - The static rows and the model's 17 codes are operating points of idac_core, with the
-  starting guesses of every later point taken from the first, so a linearity run takes about
-  20 s instead of 3 to 9 minutes. The superposition rows read the same runs, and the
-  superposition bench went. The 32 runs that this saved pay for 16 samples at ss_cold, so the
-  mismatch rows now run at every corner.
+  starting guesses of every later point taken from the first, so a linearity run takes 11 to
+  30 s instead of 3 to 9 minutes. The superposition rows read the same runs, and the
+  superposition bench went. The linearity bench now runs 16 samples at every corner, 51 runs
+  in 15.9 minutes, where its 19 runs took 146.4 and the superposition bench's 32 took 79.6.
 - ramp_full lets its step grow to 100 ns while a code is held, since its rows read only
   settled samples, and the carry ramp to 10 ns, the widest gap its backward measure accepts.
-- The settling bench holds each step 3 us where it held 4, and reads its backward excursion on
-  the simulator's own 2 ns points.
+- The settling bench holds each step 3 us where it held 4, with its settling times within
+  1.5 ns of the earlier deck's, and reads its backward excursion on the simulator's own 2 ns
+  points. That reads more than the earlier copy linearized to 1 ns, and within 0.007 LSB of a
+  0.5 ns step at the three corners.
 - The stability bench's eight ac analyses and the model's current sweep start from the same
   guesses, so only their first operating point takes gmin stepping.
 
 Most of what is left is the clock edges of the whole-DAC transients: a rising edge takes about
 100 time points of well under a nanosecond while the decoder, its bridges and the driver
-latches switch. ramp_full, ramp, settling and startup are 67% of the run minutes. `make
+latches switch. ramp_full, ramp, settling and startup are 66% of the run minutes. `make
 reference` runs the earlier decks outside CI, and `make compare` holds a CI run against them.
