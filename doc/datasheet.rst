@@ -108,9 +108,11 @@ decoder routed through the sky130hd OpenROAD flow.
 
 Notes on the table:
 
-- Full-scale steps move against their direction by at most 0.84 LSB at the three
-  corners at -40 and 125 C, read on the simulator's own points, and one-code steps, such as the midscale carry, by at most
-  0.21 LSB; the project holds both to 1 LSB. At four of the eleven crossing corners
+- Full-scale steps into 2 pF move against their direction by at most 0.84 LSB at the three
+  corners at -40 and 125 C, read on the simulator's own points, and one-code steps, such as
+  the midscale carry, by at most 0.21 LSB; the project holds both to 1 LSB. A lighter load
+  lets both move further back for a few nanoseconds after the edge, and the steps stay
+  monotonic. At four of the eleven crossing corners
   that ``make crossings`` runs (sf at -40 and 125 C, ff with high passives and ss with low
   passives at -40 C) the amplifier's step bench reads 1.3 to 2.5 LSB a few tens of
   nanoseconds after the edge, and the project lists it as open (doc/design.rst, Crossings).

@@ -38,7 +38,7 @@ given.
 | ramp_full, smallest step of codes 0 to 255 | ≥ 0.5 LSB | 0.996 | tt only | tt only | `ramp_full` |
 | ramp_full, overlap step of two segments, difference | ≤ 0.01 LSB | 0.00037 | tt only | tt only | `ramp_full` |
 | ramp, smallest step of codes 112 to 144 and back | ≥ 0.5 LSB | 0.996 | 0.995 | 0.997 | `ramp` |
-| ramp, largest backward excursion within a step | ≤ 1 LSB | 0.037 | 0.207 | 0.057 | `ramp` |
+| ramp into 2 pF, largest backward excursion within a step | ≤ 1 LSB | 0.037 | 0.207 | 0.057 | `ramp` |
 | DNL | ≤ 0.5 LSB | 0.0039 | 0.0043 | 0.0028 | `linearity` |
 | INL | ≤ 1 LSB | 0.0036 | 0.0051 | 0.0080 | `linearity` |
 | zero scale | ±10 mV | 0.47 mV | 1.45 mV | -0.66 mV | `linearity` |
@@ -46,7 +46,7 @@ given.
 | superposition residual, code 255 against 240 and the binary steps | ±0.02 LSB | -0.0011 | 0.0001 | -0.0052 | `linearity` |
 | settling, code 0 to 255 | ≤ 2 us | 1.04 us | 1.21 us | 0.88 us | `settling` |
 | settling, code 255 to 0 | ≤ 2 us | 0.44 us | 0.55 us | 0.33 us | `settling` |
-| full-scale steps, backward excursion | ≤ 1 LSB | 0.80 | 0.84 | 0.81 | `settling` |
+| full-scale steps into 2 pF, backward excursion | ≤ 1 LSB | 0.80 | 0.84 | 0.81 | `settling` |
 | phase margin, output loop, codes 0 and 255 | ≥ 50° | 77.8° | 80.3° | 73.7° | `stability` |
 | phase margin, converter loop | ≥ 50° | 77.4° | 78.6° | 76.2° | `stability` |
 | start-up to code 128 settled | ≤ 10 us | 4.21 us | 4.56 us | 3.85 us | `startup` |
@@ -66,10 +66,11 @@ given.
 | detailed-route violations | 0 | 0 | `flow` |
 
 The carry ramp does not step backwards: the dump side of every switch pair is held at vref,
-and the largest backward excursion within any one-code step is 0.21 LSB. Full-scale steps no
-longer move backwards past 1 LSB at the locked corners (0.84 LSB at most, read on the settling
-bench's own 2 ns points, which a 0.5 ns step matches within 0.007 LSB at the three corners;
-the earlier copy linearized to 1 ns read 0.73). The output
+and the largest backward excursion within any one-code step into 2 pF is 0.21 LSB. Full-scale
+steps into 2 pF no longer move backwards past 1 LSB at the locked corners (0.84 LSB at most,
+read on the settling bench's own 2 ns points, which a 0.5 ns step matches within 0.007 LSB at
+the three corners; the earlier copy linearized to 1 ns read 0.73). A lighter load lets both
+move further back for a few nanoseconds after the edge, and the steps stay monotonic. The output
 amplifier sinks a copy of the dump current from out, its first stage is a folded cascode with
 cascode compensation, and isum carries 3 pF; that removed the first circuit's glitch in the
 first 3 ns of a step (11.0 LSB). Its pair's tail now sits below the folding sinks, so neither
