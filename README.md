@@ -194,6 +194,16 @@ against the whole. From the CPU time, the same CI would take about 70 minutes on
 35 on 4, against the 19.7 measured on 8; those two figures are estimates, not runs. That is
 within CI's 120-minute limit on 2 cores, and under the 30-minute aim on 8.
 
+The same CI on a clean clone of commit c388f79, which changed documents alone, run the same way
+on a later machine of the same kind (8 cores, nothing else running), exited 0 with SIGNOFF PASS
+for the three configurations after 35.2 minutes of wall time and 230.3 minutes of user CPU time
+(3.8 of system time), over the 150 held. It made the same 271 runs, and every figure of the
+tables above came out the same, but each bench took about 1.7 times as long (doc/bench_times.py
+on its folders gives 278.8 minutes of runs against 162.1, the flow 2.3 against 0.9 and a
+linearity run 33 s against 19 s), so the machine was slower, not the work larger. From that CPU
+time, 2 cores of such a machine would take about 117 minutes, an estimate and not a run, which
+leaves little of CI's 120-minute limit.
+
 The table is typed by doc/bench_times.py from that run's folders. A run is one ngspice or
 Icarus process (the model and ramp_full commands run several), and its minutes are its wall
 time with every core busy, so they add up to more than the user CPU time. Each bench's share
